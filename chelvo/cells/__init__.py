@@ -1,0 +1,19 @@
+# ======================================================================
+# __init__.py   Cell recipes of chelvo_sc, by name
+# ======================================================================
+
+from chelvo import primitives
+from chelvo.cells import inv_1, tap_1
+
+RECIPES = {
+    "chelvo_sc__inv_1": inv_1,
+    "chelvo_sc__tap_1": tap_1,
+}
+
+
+def draw(name, rules):
+    if name not in RECIPES:
+        raise primitives.DrawError(f"no recipe for cell '{name}'")
+    canvas = primitives.Canvas(rules, name)
+    RECIPES[name].draw(canvas)
+    return canvas

@@ -1,0 +1,97 @@
+# ======================================================================
+# frame.py   Row template: outline, rails, wells, implants, pins
+# ======================================================================
+
+import dataclasses
+
+import klayout.db as db
+
+
+@dataclasses.dataclass(frozen=True)
+class Frame:
+    width: int
+    height: int
+    rail_li1: int        # half height of the li1 rails
+    rail_met1: int       # half height of the met1 rails
+    split: int           # nsdm below, psdm above
+    nwell: int           # bottom of the n-well
+
+
+def frame(canvas, sites, body=True, implants=True):
+    """Outline, rails with one mcon a site, n-well, and the implant bands of a logic cell."""
+    rules, row = canvas.rules, canvas.rules.row
+    width, height = sites * canvas.nm(row.site_width), canvas.nm(row.height)
+    rail_met1 = canvas.nm(row.rail_width) // 2
+    rail_li1 = canvas.nm(row.li1_rail_width) // 2
+    mcon = canvas.nm(rules.cut("mcon").size)
+    overhang = canvas.nm(row.nwell_overhang)
+    nwell = canvas.nm(row.nwell_bottom)
+    split = canvas.nm(row.implant_split)
+
+    canvas.box("prboundary", db.Box(0, 0, width, height))
+
+    # Rails
+    for y, name in ((0, "VGND"), (height, "VPWR")):
+        canvas.box("met1", db.Box(0, y - rail_met1, width, y + rail_met1))
+        canvas.box("li1", db.Box(0, y - rail_li1, width, y + rail_li1))
+        for site in range(sites):
+            x = canvas.nm(row.column(site))
+            canvas.box("mcon", db.Box(x - mcon // 2, y - mcon // 2, x + mcon // 2, y + mcon // 2))
+        canvas.text("met1_label", name, canvas.nm(row.column(0)), y)
+
+    # Wells and bodies
+    canvas.box("nwell", db.Box(-overhang, nwell, width + overhang, height + overhang))
+    if body:
+        canvas.text("nwell_label", "VPB", canvas.nm(row.column(0)), height)
+        canvas.text("pwell_label", "VNB", canvas.nm(row.column(0)), 0)
+
+    # Implant bands
+    if implants:
+        canvas.box("nsdm", db.Box(0, 0, width, split))
+        canvas.box("psdm", db.Box(0, split, width, height))
+    return Frame(width, height, rail_li1, rail_met1, split, nwell)
+
+
+def pin_width(canvas):
+    """A met1 pin takes a via with its enclosure on both sides."""
+    rules = canvas.rules
+    return canvas.nm(rules.cut("via").size) + 2 * canvas.nm(rules.enclosure("met1", "via").min)
+
+
+def pin(canvas, name, site, bottom, top):
+    """A vertical met1 pin centred on a site, labelled at its middle."""
+    x = canvas.nm(canvas.rules.row.column(site))
+    half = pin_width(canvas) // 2
+    box = canvas.box("met1", db.Box(x - half, bottom, x + half, top))
+    canvas.text("met1_label", name, x, (bottom + top) // 2 // 5 * 5)
+    return box
+
+
+def pin_around(canvas, name, site, box):
+    """A pin over box that also takes vias on the two tracks nearest its middle."""
+    row = canvas.rules.row
+    middle = (box.bottom + box.top) // 2
+    first, last = row.pin_tracks
+    lower = max(k for k in range(first, last) if canvas.nm(row.track(k)) <= middle or k == first)
+    reach = via_reach(canvas)
+    return pin(canvas, name, site, min(box.bottom, canvas.nm(row.track(lower)) - reach),
+               max(box.top, canvas.nm(row.track(lower + 1)) + reach))
+
+
+def via_reach(canvas):
+    """How far a pin must run past a track for a via there to be enclosed."""
+    rules = canvas.rules
+    return canvas.nm(rules.cut("via").size) // 2 + canvas.nm(rules.enclosure("met1", "via").one_way)
+
+
+def pin_span(canvas, frame):
+    """Lowest bottom and highest top of a pin between the rails, at preferred met1 spacing."""
+    space = canvas.nm(canvas.rules.space("met1").preferred)
+    return frame.rail_met1 + space, frame.height - frame.rail_met1 - space
+
+
+def merge_gaps(canvas, layer, space):
+    """Fill notches and gaps below space on one layer, as the rules ask for npc and implants."""
+    region = canvas.region(layer).merged()
+    closed = region.sized(space // 2).sized(-(space // 2))
+    canvas.replace(layer, closed.merged())

@@ -1,0 +1,82 @@
+# ======================================================================
+# inv_1.py   chelvo_sc__inv_1, Y = !A, three sites
+# ======================================================================
+
+import klayout.db as db
+
+from chelvo import primitives
+from chelvo.cells import frame as template
+
+SITES = 3
+NFET_W = 0.65
+PFET_W = 1.20
+L = 0.15
+
+
+def draw(canvas):
+    rules = canvas.rules
+    nm = canvas.nm
+    cell = template.frame(canvas, SITES)
+    width, height = cell.width, cell.height
+
+    cut = nm(rules.cut("licon1").size)
+    li_space = nm(rules.space("li1").preferred)
+    li_over = nm(rules.enclosure("li1", "licon1").one_way)
+    diff_end = nm(rules.enclosure("diff", "licon1").one_way)
+    poly_half = nm(rules.space("poly").preferred) // 2
+    endcap = nm(rules.extension("poly", "diff").preferred)
+    to_edge = max(nm(rules.space("diff").preferred) // 2, nm(rules.enclosure("hvtp", "pdiff").min))
+
+    # Diffusion rows, as near the rails as the rail li1 allows
+    n_bottom = max(cell.rail_li1 + li_space + li_over - diff_end, poly_half + endcap)
+    p_top = min(height - cell.rail_li1 - li_space - li_over + diff_end, height - poly_half - endcap)
+    strip = 2 * (cut + nm(rules.separation("licon1", "gate").preferred) + nm(rules.enclosure("diff", "licon1").min)) + nm(L)
+    left = width - to_edge - strip
+
+    threshold = db.Box(0, cell.split, width, height)
+    nfet = primitives.mos(canvas, "nfet_01v8", nm(NFET_W), nm(L), left, n_bottom)
+    pfet = primitives.mos(canvas, "pfet_01v8_hvt", nm(PFET_W), nm(L), left, p_top - nm(PFET_W),
+                          threshold_box=threshold)
+    gate = nfet.gates[0]
+    canvas.box("poly", db.Box(gate.left, gate.top, gate.right, pfet.gates[0].bottom))
+
+    # Sources to the rails
+    source_n, drain_n = nfet.columns
+    source_p, drain_p = pfet.columns
+    canvas.box("li1", db.Box(source_n.left, 0, source_n.right, source_n.bottom))
+    canvas.box("li1", db.Box(source_p.left, source_p.top, source_p.right, height))
+
+    # Gate contact between the diffusion rows
+    polycon_gap = nm(rules.separation("polylicon", "diff").preferred)
+    bottom = max(nfet.diff.top + polycon_gap, source_n.top + li_space + li_over)
+    top = bottom + cut
+    ceiling = min(cell.split - nm(rules.separation("polylicon", "psdm").preferred),
+                  pfet.diff.bottom - polycon_gap, source_p.bottom - li_space - li_over)
+    if top > ceiling:
+        raise primitives.DrawError(f"{canvas.cell.name}: no room for the gate contact")
+    npc_edge = nm(rules.space("npc").preferred) // 2 + nm(rules.enclosure("npc", "licon1").min)
+    contact = primitives.poly_contact(canvas, db.Box(npc_edge, bottom, gate.right, top))
+
+    # Pins
+    low, high = template.pin_span(canvas, cell)
+    mcon = nm(rules.cut("mcon").size)
+    stack = 2 * mcon + nm(rules.space("mcon").preferred) + 2 * nm(rules.enclosure("met1", "mcon").one_way)
+    mcon_edge = mcon // 2 + nm(rules.enclosure("met1", "mcon").min)
+    column_a = nm(rules.row.column(0))
+    column_y = nm(rules.row.column(SITES - 1))
+
+    # A: li1 up from the contact under a short pin, two mcons
+    reach = db.Box(column_a - mcon_edge, contact["li1"].bottom, column_a + mcon_edge, contact["li1"].bottom + stack)
+    primitives.via_stack(canvas, "li1", "met1", reach)
+    canvas.box("li1", db.Box(reach.left, contact["li1"].bottom, contact["li1"].right, contact["li1"].top))
+    template.pin_around(canvas, "A", 0, reach)
+    template.pin(canvas, "Y", SITES - 1, low, high)
+
+    # Y: each drain to the pin, two or more mcons each
+    primitives.via_stack(canvas, "li1", "met1", db.Box(column_y - mcon_edge, low, column_y + mcon_edge, max(low + stack, drain_n.top)))
+    primitives.via_stack(canvas, "li1", "met1", db.Box(column_y - mcon_edge, drain_p.bottom, column_y + mcon_edge, high))
+    canvas.box("li1", db.Box(drain_n.left, drain_n.bottom, column_y, drain_n.top))
+    canvas.box("li1", db.Box(drain_p.left, drain_p.bottom, column_y, drain_p.top))
+
+    template.merge_gaps(canvas, "npc", nm(rules.space("npc").min))
+    return canvas

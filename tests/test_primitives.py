@@ -1,0 +1,312 @@
+# ======================================================================
+# test_primitives.py   Tests of the drawing primitives and built cells
+# ======================================================================
+
+import pathlib
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from chelvo import cells, library, rules
+from chelvo.primitives import Canvas, DrawError, mos, poly_contact, tap, via_stack
+
+RULES = rules.load()
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def nm(um):
+    return RULES.nm(um)
+
+
+def canvas():
+    return Canvas(RULES, "probe")
+
+
+def boxes(canvas, layer):
+    return [shape.box for shape in canvas.cell.shapes(canvas.index(layer)).each()]
+
+
+def gap(first, second):
+    """Space between two cuts in one row, whichever way the row runs."""
+    return max(second.left - first.right, second.bottom - first.top)
+
+
+CUT = nm(RULES.cut("licon1").size)                                 # 170
+LICON_SPACE = nm(RULES.space("licon1").min)                        # 170
+LICON_PREFERRED = nm(RULES.space("licon1").preferred)              # 190
+DIFF_END = nm(RULES.enclosure("diff", "licon1").one_way)           # 60
+DIFF_SIDE = nm(RULES.enclosure("diff", "licon1").min)              # 40
+TO_GATE = nm(RULES.separation("licon1", "gate").preferred)         # 75
+L = nm(RULES.device("nfet_01v8")["l_min"])                         # 150
+
+TWO_LICONS = 2 * CUT + LICON_SPACE + 2 * DIFF_END                  # 630
+
+
+# ======================================================================
+# MOS fingers
+# ======================================================================
+
+def test_two_licons_at_limit():
+    assert TWO_LICONS == 630
+    sheet = canvas()
+    device = mos(sheet, "nfet_01v8", TWO_LICONS, L, 0, 0)
+    assert [len(column) for column in device.cuts] == [2, 2]
+    assert all(gap(*column) == LICON_SPACE for column in device.cuts)
+    assert sheet.fallbacks == []
+
+
+def test_one_licon_just_below_limit():
+    sheet = canvas()
+    device = mos(sheet, "nfet_01v8", TWO_LICONS - 5, L, 0, 0)
+    assert [len(column) for column in device.cuts] == [1, 1]
+    assert len(sheet.fallbacks) == 2
+    assert {(fallback.primitive, fallback.layer) for fallback in sheet.fallbacks} == {("mos", "licon1")}
+
+
+@pytest.mark.parametrize("w, space", [(650, 190), (640, 170)])
+def test_preferred_spacing_where_it_fits(w, space):
+    assert 2 * CUT + LICON_PREFERRED + 2 * DIFF_END == 650
+    expected = LICON_PREFERRED if w >= 650 else LICON_SPACE
+    assert expected == space
+    sheet = canvas()
+    device = mos(sheet, "nfet_01v8", w, L, 0, 0)
+    assert [len(column) for column in device.cuts] == [2, 2]
+    assert all(gap(*column) == space for column in device.cuts)
+    assert sheet.fallbacks == []
+
+
+def test_width_below_device_minimum():
+    assert nm(RULES.device("nfet_01v8")["w_min"]) == 420
+    with pytest.raises(DrawError, match="below the minimum"):
+        mos(canvas(), "nfet_01v8", 415, L, 0, 0)
+
+
+def test_licon_to_gate():
+    assert TO_GATE == 75
+    device = mos(canvas(), "nfet_01v8", 650, L, 0, 0, fingers=2)
+    for k, gate in enumerate(device.gates):
+        for cut in device.cuts[k]:
+            assert gate.left - cut.right == TO_GATE
+        for cut in device.cuts[k + 1]:
+            assert cut.left - gate.right == TO_GATE
+
+
+@pytest.mark.parametrize("w", [420, 625, 630, 650, 1200])
+def test_diffusion_encloses_licons(w):
+    assert (DIFF_SIDE, DIFF_END) == (40, 60)
+    sheet = canvas()
+    device = mos(sheet, "pfet_01v8_hvt", w, L, 0, 0, fingers=2)
+    terminals = sheet.region("diff") - sheet.region("poly")
+    for cut in [cut for column in device.cuts for cut in column]:
+        piece = next(piece for piece in terminals.each() if piece.bbox().contains(cut.center()))
+        assert piece.is_box()
+        outer = piece.bbox()
+        left, right = cut.left - outer.left, outer.right - cut.right
+        bottom, top = cut.bottom - outer.bottom, outer.top - cut.top
+        assert min(left, right, bottom, top) >= DIFF_SIDE
+        assert min(left, right) >= DIFF_END or min(bottom, top) >= DIFF_END
+
+
+def test_hvtp_on_pfet_only():
+    margin = nm(RULES.enclosure("hvtp", "pdiff").min)
+    assert margin == 180
+    sheet = canvas()
+    device = mos(sheet, "pfet_01v8_hvt", 1200, L, 0, 0)
+    assert (db.Region(device.diff.enlarged(margin, margin)) - sheet.region("hvtp")).is_empty()
+
+    sheet = canvas()
+    mos(sheet, "nfet_01v8", 650, L, 0, 0)
+    assert sheet.region("hvtp").is_empty()
+
+
+def test_hvtp_covers_threshold_box():
+    sheet = canvas()
+    extra = db.Box(-500, 1000, 1500, 2500)
+    mos(sheet, "pfet_01v8_hvt", 1200, L, 0, 0, threshold_box=extra)
+    assert (db.Region(extra) - sheet.region("hvtp")).is_empty()
+
+
+def test_three_fingers():
+    device = mos(canvas(), "nfet_01v8", 650, L, 0, 0, fingers=3)
+    assert len(device.gates) == 3
+    assert len(device.columns) == 4
+    assert all(len(column) == 2 for column in device.cuts)
+
+
+def test_zero_fingers_refused():
+    with pytest.raises(DrawError):
+        mos(canvas(), "nfet_01v8", 650, L, 0, 0, fingers=0)
+
+
+def test_uncontacted_middle_column():
+    sheet = canvas()
+    device = mos(sheet, "nfet_01v8", 650, L, 0, 0, fingers=2, contacts=[True, False, True])
+    assert device.columns[1] is None
+    assert device.cuts[1] == []
+    first, second = device.gates
+    middle = db.Box(first.right, device.diff.bottom, second.left, device.diff.top)
+    assert (sheet.region("licon1") & db.Region(middle)).is_empty()
+    assert len(boxes(sheet, "licon1")) == 4
+
+
+# ======================================================================
+# Taps
+# ======================================================================
+
+TAP_END = nm(RULES.enclosure("tap", "licon1").one_way)             # 120
+TWO_TAP_LICONS = 2 * CUT + LICON_SPACE + 2 * TAP_END               # 750
+
+
+@pytest.mark.parametrize("horizontal", [False, True])
+def test_tap_two_licons_at_limit(horizontal):
+    assert TWO_TAP_LICONS == 750
+    sheet = canvas()
+    tap(sheet, "ptap", 0, 0, TWO_TAP_LICONS, horizontal=horizontal)
+    assert len(boxes(sheet, "licon1")) == 2
+    assert sheet.fallbacks == []
+
+
+@pytest.mark.parametrize("horizontal", [False, True])
+def test_tap_one_licon_just_below_limit(horizontal):
+    sheet = canvas()
+    tap(sheet, "ntap", 0, 0, TWO_TAP_LICONS - 5, horizontal=horizontal)
+    assert len(boxes(sheet, "licon1")) == 1
+    assert [(fallback.primitive, fallback.layer) for fallback in sheet.fallbacks] == [("tap", "licon1")]
+
+
+def test_tap_below_minimum_area():
+    # The strip is 0.17 um wide, so 0.41 um gives 0.0697 um2 against 0.07011 um2
+    assert RULES.area("tap").min == 0.07011
+    with pytest.raises(DrawError, match="below the tap area"):
+        tap(canvas(), "ptap", 0, 0, 410)
+    tap(canvas(), "ptap", 0, 0, 415)
+
+
+def test_tap_unknown_kind():
+    with pytest.raises(DrawError, match="unknown tap kind 'wtap'"):
+        tap(canvas(), "wtap", 0, 0, TWO_TAP_LICONS)
+
+
+# ======================================================================
+# Via stacks
+# ======================================================================
+
+MCON = nm(RULES.cut("mcon").size)                                  # 170
+MCON_END = nm(RULES.enclosure("met1", "mcon").one_way)             # 60
+TWO_MCONS = 2 * MCON + nm(RULES.space("mcon").min) + 2 * MCON_END  # 650
+MCON_ACROSS = MCON + 2 * nm(RULES.enclosure("met1", "mcon").min)   # 230
+
+
+def test_two_mcons_at_limit():
+    assert (TWO_MCONS, MCON_ACROSS) == (650, 230)
+    sheet = canvas()
+    drawn, cuts = via_stack(sheet, "li1", "met1", db.Box(0, 0, TWO_MCONS, MCON_ACROSS))
+    assert set(drawn) == {"li1", "met1"}
+    assert len(cuts["mcon"]) == 2
+    assert sheet.fallbacks == []
+
+
+def test_one_mcon_just_below_limit():
+    sheet = canvas()
+    _, cuts = via_stack(sheet, "li1", "met1", db.Box(0, 0, MCON_ACROSS, TWO_MCONS - 5))
+    assert len(cuts["mcon"]) == 1
+    assert [(fallback.primitive, fallback.layer) for fallback in sheet.fallbacks] == [("via_stack", "mcon")]
+
+
+def test_li1_to_met2():
+    sheet = canvas()
+    drawn, cuts = via_stack(sheet, "li1", "met2", db.Box(0, 0, 650, 320))
+    assert set(drawn) == {"li1", "met1", "met2"}
+    assert len(cuts["mcon"]) == 2 and len(cuts["via"]) == 2
+    assert len(boxes(sheet, "mcon")) == 2 and len(boxes(sheet, "via")) == 2
+    assert sheet.fallbacks == []
+
+
+def test_stack_too_narrow():
+    with pytest.raises(DrawError, match="mcon does not fit across"):
+        via_stack(canvas(), "li1", "met1", db.Box(0, 0, TWO_MCONS, MCON_ACROSS - 5))
+
+
+def test_stack_upside_down():
+    with pytest.raises(DrawError, match="no via stack from met2 to li1"):
+        via_stack(canvas(), "met2", "li1", db.Box(0, 0, TWO_MCONS, MCON_ACROSS))
+
+
+# ======================================================================
+# Poly contacts
+# ======================================================================
+
+TWO_POLY_LICONS = 2 * CUT + LICON_SPACE                            # 510
+
+
+@pytest.mark.parametrize("vertical", [False, True])
+def test_poly_contact_two_at_limit(vertical):
+    assert TWO_POLY_LICONS == 510
+    along = nm(RULES.enclosure("poly", "licon1").one_way)
+    across = nm(RULES.enclosure("poly", "licon1").min)
+    npc = nm(RULES.enclosure("npc", "licon1").min)
+    assert (along, across, npc) == (80, 50, 100)
+
+    sheet = canvas()
+    box = db.Box(0, 0, TWO_POLY_LICONS, CUT)
+    if vertical:
+        box = db.Box(0, 0, CUT, TWO_POLY_LICONS)
+        along, across = across, along
+    pad = poly_contact(sheet, box)
+    assert len(pad["cuts"]) == 2
+    assert sheet.fallbacks == []
+    span = pad["cuts"][0] + pad["cuts"][1]
+    assert pad["poly"] == span.enlarged(along, across)
+    assert pad["npc"] == span.enlarged(npc, npc)
+
+
+def test_poly_contact_one_just_below_limit():
+    sheet = canvas()
+    pad = poly_contact(sheet, db.Box(0, 0, TWO_POLY_LICONS - 5, CUT))
+    assert len(pad["cuts"]) == 1
+    recorded = [(fallback.primitive, fallback.layer) for fallback in sheet.fallbacks]
+    assert recorded == [("poly_contact", "licon1")]
+
+
+# ======================================================================
+# Built cells
+# ======================================================================
+
+OUTLINES = {
+    "chelvo_sc__inv_1": (1440, 3330),
+    "chelvo_sc__tap_1": (480, 3330),
+}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    result = subprocess.run([sys.executable, "-m", "chelvo", "build", "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+@pytest.mark.parametrize("name", sorted(OUTLINES))
+def test_built_cell(built, name):
+    width, height = OUTLINES[name]
+    assert width == nm(library.cell(name).sites * RULES.row.site_width)
+    assert height == nm(RULES.row.height)
+
+    path = built / f"{name}.gds"
+    assert path.is_file()
+    layout = db.Layout()
+    layout.read(str(path))
+    assert [cell.name for cell in layout.top_cells()] == [name]
+    top = layout.top_cells()[0]
+    outline = db.Region(top.begin_shapes_rec(layout.layer(235, 4))).merged()
+    assert outline.count() == 1
+    assert outline.bbox() == db.Box(0, 0, width, height)
+    assert outline.is_box()
+
+
+@pytest.mark.parametrize("name", sorted(OUTLINES))
+def test_built_cell_has_no_fallback(name):
+    assert cells.draw(name, rules.load()).fallbacks == []

@@ -1,0 +1,52 @@
+# Chelvo
+
+Chelvo is a standard-cell library for the SKY130 process, `chelvo_sc`, together with the Python generator that draws it. Every cell is generated from source by plain `klayout.db` scripts that read one rule table, `rules/sky130.toml`. The same build writes the LEF abstracts and Verilog models from the drawn cells, and the installed `signoff` command judges the result.
+
+## 1. Design
+
+All cells share one row template. Cells are tapless, so the wells of a row are tied through `chelvo_sc__tap_1`. The template is held in the `[row]` table of the rule table and is summarised below.
+
+| Item                 | Value                                                        |
+|----------------------|--------------------------------------------------------------|
+| Site                 | `unit`, 0.48 um by 3.33 um, symmetry Y                       |
+| Power rails          | met1, 0.48 um wide, on y = 0 (VGND) and y = 3.33 um (VPWR), li1 under each, one mcon a site |
+| Signal pins          | vertical met1 on a site centre, across at least two met1 tracks (y = 0.185 + 0.37 k) |
+| N-well               | y = 1.605 um to 3.52 um, 0.19 um past each side of the cell  |
+| Body pins            | VPB on the n-well, VNB on the p-well                         |
+
+The cells of this release are listed in the table below. Transistor sizes are stated in each schematic in `schematics/`.
+
+| Cell                | Function   | Sites | Devices (w/l in um)                       |
+|---------------------|------------|-------|-------------------------------------------|
+| `chelvo_sc__inv_1`  | Y = !A     | 3     | nfet_01v8 0.65/0.15, pfet_01v8_hvt 1.20/0.15 |
+| `chelvo_sc__tap_1`  | well ties  | 1     | none                                      |
+
+The primitives in `chelvo/primitives.py` draw fingered MOS devices with shared diffusion, taps, via stacks and poly contacts. They take every number from the rule table, use its preferred spacings wherever the row has room, and draw at least two cuts wherever two fit. A primitive that can fit only one cut records it as a fallback, and `python3 -m chelvo build` prints every fallback.
+
+## 2. Building and testing
+
+On a fresh machine with the tools of section 3, the library is built and signed off by
+
+    make
+
+and the unit tests are run, followed by the same build, by
+
+    make test
+
+Every generator writes under `build/` (`build/gds`, `build/lef`, `build/verilog`). The committed views in `lef/` and `verilog/` are refreshed from there by `make views`, and the check `rebuilt` of `signoff` compares the two.
+
+## 3. Tools
+
+The project needs the following tools on the PATH, with the SKY130 process kit (`sky130A`) under `$PDK_ROOT`.
+
+| Tool                       | Used for                                             |
+|----------------------------|------------------------------------------------------|
+| `signoff`                  | sign-off of the library: DRC, LVS, LEF, abutment and the rest |
+| Magic, Netgen, KLayout     | run by `signoff` for extraction, LVS and DRC          |
+| ngspice                    | run by `signoff` for the logic check                  |
+| Icarus Verilog             | unit tests of the Verilog models                      |
+| Python 3.11                | generators and tests, with the packages of `requirements.txt` |
+
+## 4. Sign-off
+
+`make` ends with `signoff run signoff/chelvo.toml`. Only a last line of `SIGNOFF PASS` means that the library is signed off. A last line of `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, with its reason. That file is the one list of what is not met yet, and no release is made while it holds a row. The locked specification lies in `signoff/chelvo.limits.toml` and `signoff/primitives.limits.toml`, which are kept equal to the project's lock.
