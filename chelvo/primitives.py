@@ -116,6 +116,30 @@ def bounds(boxes):
 # MOS fingers
 # ----------------------------------------------------------------------
 
+def column_widths(canvas, contacts):
+    """Diffusion taken by each source or drain column along a fingered device."""
+    rules = canvas.rules
+    cut = canvas.nm(rules.cut("licon1").size)
+    side = canvas.nm(rules.enclosure("diff", "licon1").min)
+    to_gate = canvas.nm(rules.separation("licon1", "gate").preferred)
+    gate_space = canvas.nm(rules.space("poly").preferred)
+    past_gate = canvas.nm(rules.extension("diff", "poly").preferred)
+    widths = []
+    for k, contacted in enumerate(contacts):
+        outer = k in (0, len(contacts) - 1)
+        if contacted:
+            widths.append(cut + to_gate + (side if outer else to_gate))
+        else:
+            widths.append(past_gate if outer else gate_space)
+    return widths
+
+
+def mos_length(canvas, l, fingers=1, contacts=None):
+    """Length of the diffusion of a fingered device."""
+    contacts = list(contacts) if contacts is not None else [True] * (fingers + 1)
+    return sum(column_widths(canvas, contacts)) + fingers * l
+
+
 @dataclasses.dataclass
 class Device:
     kind: str
@@ -145,19 +169,9 @@ def mos(canvas, kind, w, l, x, y, fingers=1, contacts=None, threshold_box=None):
     side = canvas.nm(rules.enclosure("diff", "licon1").min)
     end = canvas.nm(rules.enclosure("diff", "licon1").one_way)
     to_gate = canvas.nm(rules.separation("licon1", "gate").preferred)
-    gate_space = canvas.nm(rules.space("poly").preferred)
-    past_gate = canvas.nm(rules.extension("diff", "poly").preferred)
     endcap = canvas.nm(rules.extension("poly", "diff").preferred)
     over = canvas.nm(rules.enclosure("li1", "licon1").one_way)
-
-    # Column widths along the strip
-    widths = []
-    for k, contacted in enumerate(contacts):
-        outer = k in (0, fingers)
-        if contacted:
-            widths.append(cut + 2 * to_gate if not outer else cut + to_gate + side)
-        else:
-            widths.append(gate_space if not outer else past_gate)
+    widths = column_widths(canvas, contacts)
     length = sum(widths) + fingers * l
     diff = canvas.box("diff", db.Box(x, y, x + length, y + w))
 
@@ -167,7 +181,7 @@ def mos(canvas, kind, w, l, x, y, fingers=1, contacts=None, threshold_box=None):
         if contacted:
             inner = left + (side if k == 0 else to_gate)
             row = db.Box(inner, y + end, inner + cut, y + w - end)
-            column_cuts = cut_row(canvas, "licon1", row, "mos", "licon1") if row.height() >= cut else []
+            column_cuts = cut_row(canvas, "licon1", row, "mos", "licon1", False) if row.height() >= cut else []
             if not column_cuts:
                 raise DrawError(f"{canvas.cell.name}: {kind} w={w / 1000} holds no licon1")
             span = bounds(column_cuts)

@@ -30,8 +30,7 @@ def draw(canvas):
     # Diffusion rows, as near the rails as the rail li1 allows
     n_bottom = max(cell.rail_li1 + li_space + li_over - diff_end, poly_half + endcap)
     p_top = min(height - cell.rail_li1 - li_space - li_over + diff_end, height - poly_half - endcap)
-    strip = 2 * (cut + nm(rules.separation("licon1", "gate").preferred) + nm(rules.enclosure("diff", "licon1").min)) + nm(L)
-    left = width - to_edge - strip
+    left = width - to_edge - primitives.mos_length(canvas, nm(L))
 
     threshold = db.Box(0, cell.split, width, height)
     nfet = primitives.mos(canvas, "nfet_01v8", nm(NFET_W), nm(L), left, n_bottom)
