@@ -32,6 +32,11 @@ class Canvas:
     def nm(self, um):
         return self.rules.nm(um)
 
+    def snap(self, value):
+        """Down to the manufacturing grid."""
+        grid = self.rules.nm(self.rules.grid)
+        return value - value % grid
+
     def index(self, layer):
         return self.layout.layer(*self.rules.layer(layer))
 
@@ -91,7 +96,7 @@ def cut_row(canvas, cut, box, primitive, layer, horizontal=None):
                         f"{(2 * size + canvas.nm(canvas.rules.space(cut).min)) / 1000:.3f} um")
     span = (count - 1) * pitch + size
     start = (along - span) // 2
-    start -= start % 5
+    start = canvas.snap(start)
     cuts = []
     for k in range(count):
         offset = start + k * pitch
@@ -99,8 +104,7 @@ def cut_row(canvas, cut, box, primitive, layer, horizontal=None):
             left, bottom = box.left + offset, box.bottom + (across - size) // 2
         else:
             left, bottom = box.left + (across - size) // 2, box.bottom + offset
-        bottom -= bottom % 5
-        left -= left % 5
+        left, bottom = canvas.snap(left), canvas.snap(bottom)
         cuts.append(canvas.box(cut, db.Box(left, bottom, left + size, bottom + size)))
     return cuts
 

@@ -63,7 +63,7 @@ def pin(canvas, name, site, bottom, top):
     x = canvas.nm(canvas.rules.row.column(site))
     half = pin_width(canvas) // 2
     box = canvas.box("met1", db.Box(x - half, bottom, x + half, top))
-    canvas.text("met1_label", name, x, (bottom + top) // 2 // 5 * 5)
+    canvas.text("met1_label", name, x, canvas.snap((bottom + top) // 2))
     return box
 
 
