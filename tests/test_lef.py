@@ -7,6 +7,7 @@ import random
 import klayout.db as db
 import pytest
 
+from chelvo import cells
 from chelvo import rules as rule_table
 from chelvo.views import lef
 
@@ -25,7 +26,37 @@ def rails(width):
             ("met1_label", "VGND", width / 2, 0), ("met1_label", "VPWR", width / 2, 3.33)]
 
 
-def inverter(width=1.44):
+def devices(n_diff=(0.55, 0.3, 1.3, 0.75), p_diff=(0.55, 2.0, 1.3, 3.0),
+            drain_n=(1.1, 0.44, 1.27, 0.61), drain_p=(1.1, 2.39, 1.27, 2.56)):
+    return [
+        # Diffusion and gate
+        ("diff", n_diff),
+        ("diff", p_diff),
+        ("poly", (0.85, 0.17, 1.0, 3.13)),
+
+        # Gate contact up to A
+        ("poly", (0.35, 1.2, 1.0, 1.5)),
+        ("licon1", (0.4, 1.265, 0.57, 1.435)),
+        ("li1", (0.145, 1.2, 0.6, 1.5)),
+        ("mcon", (0.145, 1.265, 0.315, 1.435)),
+
+        # Sources to the rails
+        ("licon1", (0.62, 0.44, 0.79, 0.61)),
+        ("li1", (0.62, -0.085, 0.79, 0.69)),
+        ("mcon", (0.62, -0.085, 0.79, 0.085)),
+        ("licon1", (0.62, 2.75, 0.79, 2.92)),
+        ("li1", (0.62, 2.67, 0.79, 3.415)),
+        ("mcon", (0.62, 3.245, 0.79, 3.415)),
+
+        # Drains up to Y
+        ("licon1", drain_n),
+        ("licon1", drain_p),
+        ("li1", (1.1, 0.36, 1.27, 2.64)),
+        ("mcon", (1.1, 1.4, 1.27, 1.57)),
+    ]
+
+
+def inverter(width=1.44, **changes):
     return [("prboundary", (0, 0, width, 3.33)),
             *rails(width),
             ("nwell", (-0.19, 1.605, width + 0.19, 3.52)),
@@ -38,7 +69,8 @@ def inverter(width=1.44):
             ("met1_label", "Y", 1.185, 1.5),
             ("met1", (0.6, 1.5, 0.8, 1.7)),
             ("li1", (0.2, 0.5, 0.4, 0.9)),
-            ("li1", (0.2, 0.8, 0.6, 1.1))]
+            ("li1", (0.2, 0.8, 0.6, 1.1)),
+            *devices(**changes)]
 
 
 def tap(width=0.48):
@@ -90,6 +122,8 @@ def parse(text):
             current = {"rects": obs}
         elif words[0] in ("DIRECTION", "USE", "SHAPE") and current is not None:
             current[words[0]] = words[1]
+        elif words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+            current[words[0]] = float(words[1])
         elif words[0] == "LAYER":
             layer = current["rects"].setdefault(words[1], [])
         elif words[0] == "RECT":
@@ -136,6 +170,73 @@ def test_inverter_macro(tmp_path):
     assert tiles_exactly(obs["li1"], region(items, "li1"))
     assert obs["met1"] == [(0.6, 1.5, 0.8, 1.7)]
 
+    # Two gates of 0.15 by 0.45 and 1.0, two drain columns of 0.3 by the same
+    assert pins["A"]["ANTENNAGATEAREA"] == pytest.approx(0.15 * (0.45 + 1.0), abs=1e-6)
+    assert pins["Y"]["ANTENNADIFFAREA"] == pytest.approx(0.3 * (0.45 + 1.0), abs=1e-6)
+    assert "ANTENNADIFFAREA" not in pins["A"] and "ANTENNAGATEAREA" not in pins["Y"]
+    for name in ("VGND", "VNB", "VPB", "VPWR"):
+        assert not [key for key in pins[name] if key.startswith("ANTENNA")]
+    assert "    USE SIGNAL ;\n    ANTENNAGATEAREA 0.217500 ;\n    PORT\n" in text
+    assert "    USE SIGNAL ;\n    ANTENNADIFFAREA 0.435000 ;\n    PORT\n" in text
+
+
+def test_built_inverter_antenna(tmp_path):
+    gds = tmp_path / f"{INV}.gds"
+    cells.draw(INV, RULES).write(gds)
+    pins, _ = parse(lef.lef_text(INV, gds, RULES))
+
+    # Drain column: licon1, its space to the gate and the diff enclosure
+    length, nfet_width, pfet_width = 0.15, 0.65, 1.20
+    column = 0.17 + 0.075 + 0.04
+    assert abs(pins["A"]["ANTENNAGATEAREA"] - length * (nfet_width + pfet_width)) < 0.001
+    assert abs(pins["Y"]["ANTENNADIFFAREA"] - column * (nfet_width + pfet_width)) < 0.001
+    assert "ANTENNADIFFAREA" not in pins["A"] and "ANTENNAGATEAREA" not in pins["Y"]
+    for name in ("VGND", "VNB", "VPB", "VPWR"):
+        assert not [key for key in pins[name] if key.startswith("ANTENNA")]
+
+
+@pytest.mark.parametrize("extra, gate_area", [
+    ([], 0.2175),
+    ([("diff", (0.55, 1.6, 1.3, 1.8))], 0.2175 + 0.15 * 0.2),
+    ([("poly", (0.35, 1.5, 0.5, 1.9))], 0.2175),
+    ([("poly", (0.35, 1.5, 0.5, 1.8)), ("diff", (0.2, 1.8, 0.6, 1.95))], 0.2175),
+    ([("poly", (0.35, 1.5, 0.5, 1.805)), ("diff", (0.2, 1.8, 0.6, 1.95))], 0.2175 + 0.15 * 0.005),
+    ([("poly", (0.1, 0.35, 0.15, 0.8)), ("diff", (0.05, 0.4, 0.2, 0.7))], 0.2175),
+])
+def test_gate_area(tmp_path, extra, gate_area):
+    pins, _ = parse(build(tmp_path, INV, inverter() + extra))
+    assert pins["A"]["ANTENNAGATEAREA"] == pytest.approx(gate_area, abs=1e-6)
+
+
+@pytest.mark.parametrize("changes, gate_area", [
+    ({"n_diff": (1.0, 0.3, 1.3, 0.75), "p_diff": (1.0, 2.0, 1.3, 3.0)}, None),
+    ({"n_diff": (0.995, 0.3, 1.3, 0.75), "p_diff": (0.995, 2.0, 1.3, 3.0)}, 0.005 * 1.45),
+])
+def test_input_needs_gate(tmp_path, changes, gate_area):
+    items = inverter(**changes)
+    if gate_area is None:
+        with pytest.raises(lef.LefError, match="input pin A reaches no gate"):
+            build(tmp_path, INV, items)
+    else:
+        pins, _ = parse(build(tmp_path, INV, items))
+        assert pins["A"]["ANTENNAGATEAREA"] == pytest.approx(gate_area, abs=1e-6)
+        assert pins["Y"]["ANTENNADIFFAREA"] == pytest.approx(0.435, abs=1e-6)
+
+
+@pytest.mark.parametrize("changes, diff_area", [
+    ({"drain_n": (1.1, 0.75, 1.27, 0.92), "drain_p": (1.1, 1.83, 1.27, 2.0)}, None),
+    ({"drain_n": (1.1, 0.745, 1.27, 0.915), "drain_p": (1.1, 1.835, 1.27, 2.005)}, 0.435),
+    ({"drain_n": (1.1, 0.75, 1.27, 0.92)}, 0.3 * 1.0),
+])
+def test_output_needs_diffusion(tmp_path, changes, diff_area):
+    items = inverter(**changes)
+    if diff_area is None:
+        with pytest.raises(lef.LefError, match="output pin Y reaches no source or drain diffusion"):
+            build(tmp_path, INV, items)
+    else:
+        pins, _ = parse(build(tmp_path, INV, items))
+        assert pins["Y"]["ANTENNADIFFAREA"] == pytest.approx(diff_area, abs=1e-6)
+
 
 def test_tap_has_rails_only(tmp_path):
     text = build(tmp_path, TAP, tap())
@@ -170,6 +271,11 @@ def test_width_in_whole_sites(tmp_path, name, items, accepted):
     (lambda items: items[1:], "no cell outline"),
     (lambda items: [("prboundary", (0.48, 0, 1.92, 3.33))] + items[1:], "not at the origin"),
     (lambda items: [("prboundary", (0, 0, 1.44, 3.0))] + items[1:], "not the row height"),
+    (lambda items: [i for i in items if i[0] != "diff"], "input pin A reaches no gate"),
+    (lambda items: [i for i in items if i != ("licon1", (0.4, 1.265, 0.57, 1.435))],
+     "input pin A reaches no gate"),
+    (lambda items: [i for i in items if i != ("mcon", (1.1, 1.4, 1.27, 1.57))],
+     "output pin Y reaches no source or drain diffusion"),
 ])
 def test_faulty_layout_refused(tmp_path, change, message):
     with pytest.raises(lef.LefError, match=message):
