@@ -7,6 +7,7 @@ import pathlib
 import sys
 
 from chelvo import cells, library, primitives, rules
+from chelvo.cells import frame
 
 
 def build(names, out, table):
@@ -17,6 +18,8 @@ def build(names, out, table):
         canvas.write(out / f"{name}.gds")
         for fallback in canvas.fallbacks:
             print(f"{name}: one {fallback.layer} in {fallback.primitive} at {fallback.where}: {fallback.reason}")
+        free = frame.free_tracks(canvas)
+        print(f"{name}: {len(free)} free met1 tracks ({', '.join(map(str, free)) or 'none'})")
         print(f"{name}: {out / (name + '.gds')}")
 
 

@@ -6,16 +6,16 @@ Design review
 ========
 
 The architecture of Chelvo went through one design review before any design
-work began. Every finding of the design review of the architecture is listed
-in section 2 with its failing case, its severity, the fix that was made (or
-the reason why none was needed) and the test or run that covers it.
+work began, and its design points for the cells of order 3 and its two macros
+went through a second one when they were added. Every finding is listed with
+its failing case, its severity, the fix that was made (or the reason why none
+was needed) and the test or run that covers it. Section 2 holds the first
+review and section 3 the second. Section 4 holds the findings of the first
+trial of the library as a user would make it, after the first landing.
 
-At the first landing the rule table loader, the primitives,
-``chelvo_sc__inv_1``, ``chelvo_sc__tap_1``, the LEF writer, the Verilog writer
-and ``signoff run signoff/chelvo.toml`` in CI are in place, and little else.
 Where a row has no cover yet, it names the later step that brings the test and
 the key of its row in ``signoff/pending``. The later steps are named by the
-titles of their issues.
+titles of their issues, or by their pending rows where no issue is filed yet.
 
 2. Findings
 ===========
@@ -200,3 +200,151 @@ below.
        block in ``signoff run`` comes with "Routed block, contact redundancy
        and relaxed-spacing reports, with their faults".
      - ``plan:routed_block``
+
+3. Order-3 design points and macros
+===================================
+
+The findings of the review of the order-3 design points and the two macros
+are given in the table below. None of these parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending
+   * - DR-13
+     - Characterising a macro arc by arc cannot finish. The incrementer has
+       169 arcs and about 1.3 million pairs of arc and sensitising side state
+       (65,536 states for A[15] to S[15] alone). Even one state an arc gives
+       34,398 transients at three corners, about 14 hours on 2 cores.
+     - high
+     - The macros are signed off as blocks (kind ``block``) and timed by STA
+       on the cells' Liberty with extracted parasitics. The worst path of
+       each macro is simulated once a corner in ngspice by its own bench and
+       must lie within 10 % of STA.
+     - Not yet covered. The worst-path bench of each macro and ``timing`` in
+       the macros' ``signoff run`` come with the macros.
+     - ``plan:macro:incrementer_16_worst_path``,
+       ``plan:macro:priority_16_worst_path``,
+       ``plan:macro:incrementer_16_signoff``,
+       ``plan:macro:priority_16_signoff``
+   * - DR-14
+     - The CI budget had no line for the macros. ``arcs`` on the macros
+       alone would need 1,404 transients (35 min on 2 cores) beside the 50 min
+       already planned, and the comparison with the same RTL on
+       ``sky130_fd_sc_hd`` adds two more place-and-route runs.
+     - high
+     - With DR-13 no macro arc is simulated again. The architecture adds
+       lines for the macros, measured at their first landing, and the total
+       must stay under 60 min without dropping a check. The comparison with
+       the kit is a make target of its own, outside CI, with a committed
+       report that names its run.
+     - Not yet covered. The CI time of the first landing of the macros is
+       recorded then.
+     - ``plan:macro:ripple_incrementer``,
+       ``plan:macro:priority_encoder``, ``plan:macro:comparison``
+   * - DR-15
+     - The macro schematic was to be the generator's netlist, which has no
+       tap, fill or decap. At 50 % utilisation about 30 decaps (60
+       transistors) would lie in the layout only, so LVS fails, or passes only
+       by dropping decaps.
+     - high
+     - As blocks, the macros are compared by ``signoff`` with its own final
+       netlist written from the routed database, taps, decaps and fill
+       included, and the audit of the LVS study runs on them too.
+     - Not yet covered. ``lvs`` in the macros' ``signoff run`` and the audit
+       on each macro come with the macros and the LVS study.
+     - ``plan:macro:incrementer_16_signoff``,
+       ``plan:macro:priority_16_signoff``, ``plan:lvs_study``
+   * - DR-16
+     - ``o21ai_1`` with series pfets twice as wide as those of ``inv_1``
+       (2.4 um each) needs two fingers per device and five gates in the pfet
+       row, 2.53 um at minimum rules against 2.40 um for 5 sites. The pfet row
+       holds at most about 1.41 um of width (n-well edge 1.605 um plus 0.18 um
+       to 3.33 um, less half of 0.27 um).
+     - medium
+     - Each series pfet is one finger as wide as the row allows. The delay
+       bound is the locked comparison row with the kit's ``o21ai_1``.
+     - Not yet covered. The area goal and the comparison rows of
+       ``o21ai_1`` come with the cells of order 3.
+     - ``chelvo:goals:chelvo_sc__o21ai_1.area_um2``,
+       ``chelvo:spec:o21ai_1_delay``
+   * - DR-17
+     - A stated bench for ``conb_1`` in place of ``logic`` and ``arcs`` would
+       pass a Liberty and Verilog model that both say HI = 0 while the
+       transistors drive HI = 1.
+     - medium
+     - ``conb_1`` stays under ``logic`` at the typical and slow corners. A
+       start-up bench adds a specification row: HI/VDD at least 0.95 and
+       LO/VDD at most 0.05 under 10 uA, after a supply ramp at each corner.
+     - Not yet covered. ``logic`` for ``conb_1`` and the start-up row come
+       with the cells of order 3.
+     - ``chelvo:goals:chelvo_sc__conb_1.area_um2``,
+       ``plan:spec:conb_1_startup``
+
+4. First user trial
+===================
+
+After the first landing the library was tried as a new user would try it: a
+clean clone and ``.ci/run`` with an empty HOME, the cells opened in KLayout,
+and ``chelvo_sc__inv_1`` placed and routed in a block of 60 instances by
+OpenROAD outside the project. The findings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending
+   * - UT-1
+     - ``joined = ["VGND", "VPWR"]`` told ``lvs`` to take each rail in
+       labelled pieces as joined by the level above. Every cell has one
+       continuous rail, so the key could only hide a broken rail. A probe
+       with the VGND rail of ``inv_1`` cut in two showed that ``lvs`` passes
+       the cut when both pieces carry a VGND label, with or without the key,
+       and fails it when one piece is unlabelled, with or without the key.
+     - medium
+     - The key is removed. Because ``lvs`` cannot see a rail cut into
+       labelled pieces, an own test requires both rails of every cell to be
+       one piece across the cell on met1 and on li1.
+     - ``test_rails_are_whole`` in ``tests/test_primitives.py``, and the
+       fault ``split_rail`` in ``signoff run``, which plants the cut in a copy
+       and must fail that test.
+     - ``tool:lvs:rail_pieces``
+   * - UT-2
+     - The Y pin of ``inv_1`` covered all seven met1 tracks between the
+       rails, so no met1 wire could cross the cell. The detailed router
+       needed four passes, and every short of the first three lay across Y.
+     - high
+     - The drains of ``inv_1`` are joined in li1, and Y is a met1 pin over
+       tracks 3 and 4, as A is. Every signal pin of every cell must reach at
+       least two tracks with a via and block at most three, and
+       ``python -m chelvo build`` prints the free tracks of each cell.
+     - ``test_pins_span_two_or_three_tracks`` and
+       ``test_inverter_leaves_five_tracks`` in ``tests/test_primitives.py``.
+       The router's passes on the project's own block come with "Routed
+       block, contact redundancy and relaxed-spacing reports, with their
+       faults".
+     - ``plan:routed_block``
+   * - UT-3
+     - The LEF abstracts carried no antenna figures, so OpenROAD's antenna
+       check and repair had nothing to work with.
+     - medium
+     - The LEF writer traces each signal pin through met1, mcon, li1 and
+       licon1 in the GDS and writes ``ANTENNAGATEAREA`` (poly over
+       diffusion) and ``ANTENNADIFFAREA`` (source and drain diffusion) of its
+       net. An input that reaches no gate and an output that reaches no
+       diffusion are refused.
+     - The antenna test of ``tests/test_lef.py`` compares ``inv_1`` with a
+       hand calculation from its drawn sizes, and ``rebuilt`` compares the
+       committed LEFs with those just built.
+     - none

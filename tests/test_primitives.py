@@ -10,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from chelvo import cells, library, rules
+from chelvo.cells import frame
 from chelvo.primitives import Canvas, DrawError, mos, poly_contact, tap, via_stack
 
 RULES = rules.load()
@@ -307,6 +308,76 @@ def test_built_cell(built, name):
     assert outline.is_box()
 
 
+@pytest.mark.parametrize("name", sorted(library.CELLS))
+def test_rails_are_whole(name):
+    drawn = cells.draw(name, RULES)
+    width = nm(library.cell(name).sites * RULES.row.site_width)
+    height = nm(RULES.row.height)
+    for layer, half in (("met1", nm(RULES.row.rail_width) // 2), ("li1", nm(RULES.row.li1_rail_width) // 2)):
+        for rail, y in (("VGND", 0), ("VPWR", height)):
+            band = db.Box(0, y - half, width, y + half)
+            inside = drawn.region(layer).merged() & db.Region(band)
+            assert (inside ^ db.Region(band)).is_empty(), f"{name}: the {rail} rail on {layer} is not one piece across the cell"
+
+
 @pytest.mark.parametrize("name", sorted(OUTLINES))
 def test_built_cell_has_no_fallback(name):
     assert cells.draw(name, rules.load()).fallbacks == []
+
+
+# ======================================================================
+# Pin tracks
+# ======================================================================
+
+TRACK_3 = nm(RULES.row.track(3))                                   # 1295
+CLEAR = nm(RULES.width("met1").min) // 2 + nm(RULES.space("met1").min)  # 210
+REACH = frame.via_reach(canvas())                                  # 160
+
+
+@pytest.mark.parametrize("top, blocked", [
+    (TRACK_3 - CLEAR, [1, 2]),
+    (TRACK_3 - CLEAR + 5, [1, 2, 3]),
+])
+def test_track_blocked_just_inside_spacing(top, blocked):
+    assert frame.blocked_tracks(canvas(), db.Box(0, 300, 260, top)) == blocked
+
+
+@pytest.mark.parametrize("top, reached", [
+    (TRACK_3 + REACH, [3]),
+    (TRACK_3 + REACH - 5, []),
+])
+def test_track_reached_with_via_enclosure(top, reached):
+    assert frame.reached_tracks(canvas(), db.Box(0, TRACK_3 - REACH, 260, top)) == reached
+
+
+def test_free_tracks_of_crossed_cell():
+    probe = canvas()
+    probe.box("met1", db.Box(0, TRACK_3 - REACH, 260, TRACK_3 + REACH))
+    probe.box("met1", db.Box(600, nm(RULES.row.track(6)) - REACH, 860, nm(RULES.row.track(7)) + REACH))
+    assert frame.free_tracks(probe) == [1, 2, 4, 5]
+
+
+def signal_pins(canvas, cell):
+    shapes = list(canvas.region("met1").merged().each())
+    labels = db.Texts(canvas.cell.begin_shapes_rec(canvas.index("met1_label")))
+    pins = {}
+    for text in labels.each():
+        if text.string in cell.inputs + cell.outputs:
+            hits = [shape for shape in shapes if shape.inside(text.position())]
+            assert len(hits) == 1, f"{cell.name}: no single met1 shape under {text.string}"
+            pins[text.string] = hits[0].bbox()
+    assert sorted(pins) == sorted(cell.inputs + cell.outputs)
+    return pins
+
+
+@pytest.mark.parametrize("name", sorted(library.CELLS))
+def test_pins_span_two_or_three_tracks(name):
+    cell = library.cell(name)
+    drawn = cells.draw(name, RULES)
+    for pin, box in signal_pins(drawn, cell).items():
+        assert len(frame.reached_tracks(drawn, box)) >= 2, f"{name}/{pin} reaches fewer than two tracks"
+        assert len(frame.blocked_tracks(drawn, box)) <= 3, f"{name}/{pin} blocks more than three tracks"
+
+
+def test_inverter_leaves_five_tracks():
+    assert frame.free_tracks(cells.draw("chelvo_sc__inv_1", RULES)) == [1, 2, 5, 6, 7]

@@ -95,3 +95,33 @@ def merge_gaps(canvas, layer, space):
     region = canvas.region(layer).merged()
     closed = region.sized(space // 2).sized(-(space // 2))
     canvas.replace(layer, closed.merged())
+
+
+# ----------------------------------------------------------------------
+# Pin tracks
+# ----------------------------------------------------------------------
+
+def blocked_tracks(canvas, box):
+    """Pin tracks on which a minimum met1 wire would come within spacing of box."""
+    rules, row = canvas.rules, canvas.rules.row
+    clear = canvas.nm(rules.width("met1").min) // 2 + canvas.nm(rules.space("met1").min)
+    first, last = row.pin_tracks
+    return [k for k in range(first, last + 1)
+            if box.bottom < canvas.nm(row.track(k)) + clear and box.top > canvas.nm(row.track(k)) - clear]
+
+
+def reached_tracks(canvas, box):
+    """Pin tracks on which box can take a via with its enclosure."""
+    row, reach = canvas.rules.row, via_reach(canvas)
+    first, last = row.pin_tracks
+    return [k for k in range(first, last + 1)
+            if box.bottom <= canvas.nm(row.track(k)) - reach and box.top >= canvas.nm(row.track(k)) + reach]
+
+
+def free_tracks(canvas):
+    """Pin tracks that a met1 wire can take straight across the cell."""
+    first, last = canvas.rules.row.pin_tracks
+    blocked = set()
+    for polygon in canvas.region("met1").merged().each():
+        blocked.update(blocked_tracks(canvas, polygon.bbox()))
+    return [k for k in range(first, last + 1) if k not in blocked]

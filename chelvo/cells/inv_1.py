@@ -45,7 +45,7 @@ def draw(canvas):
     canvas.box("li1", db.Box(source_n.left, 0, source_n.right, source_n.bottom))
     canvas.box("li1", db.Box(source_p.left, source_p.top, source_p.right, height))
 
-    # Gate contact between the diffusion rows
+    # Gate contact between the diffusion rows, clear of the drain strip
     polycon_gap = nm(rules.separation("polylicon", "diff").preferred)
     bottom = max(nfet.diff.top + polycon_gap, source_n.top + li_space + li_over)
     top = bottom + cut
@@ -54,28 +54,31 @@ def draw(canvas):
     if top > ceiling:
         raise primitives.DrawError(f"{canvas.cell.name}: no room for the gate contact")
     npc_edge = nm(rules.space("npc").preferred) // 2 + nm(rules.enclosure("npc", "licon1").min)
-    contact = primitives.poly_contact(canvas, db.Box(npc_edge, bottom, gate.right, top))
+    right = min(gate.right, drain_n.left - li_space)
+    contact = primitives.poly_contact(canvas, db.Box(npc_edge, bottom, right, top))
+    pad = contact["poly"]
+    canvas.box("poly", db.Box(pad.left, pad.bottom, gate.right, pad.top))
 
-    # Pins
-    low, high = template.pin_span(canvas, cell)
+    # Pins on tracks 3 and 4
     mcon = nm(rules.cut("mcon").size)
     stack = 2 * mcon + nm(rules.space("mcon").preferred) + 2 * nm(rules.enclosure("met1", "mcon").one_way)
     mcon_edge = mcon // 2 + nm(rules.enclosure("met1", "mcon").min)
+    middle = (nm(rules.row.track(3)) + nm(rules.row.track(4))) // 2
+    low = canvas.snap(middle - stack // 2)
     column_a = nm(rules.row.column(0))
     column_y = nm(rules.row.column(SITES - 1))
 
-    # A: li1 up from the contact under a short pin, two mcons
-    reach = db.Box(column_a - mcon_edge, contact["li1"].bottom, column_a + mcon_edge, contact["li1"].bottom + stack)
-    primitives.via_stack(canvas, "li1", "met1", reach)
-    canvas.box("li1", db.Box(reach.left, contact["li1"].bottom, contact["li1"].right, contact["li1"].top))
-    template.pin_around(canvas, "A", 0, reach)
-    template.pin(canvas, "Y", SITES - 1, low, high)
+    # A: li1 from the contact to a short pin, two mcons
+    reach_a = db.Box(column_a - mcon_edge, low, column_a + mcon_edge, low + stack)
+    primitives.via_stack(canvas, "li1", "met1", reach_a)
+    canvas.box("li1", db.Box(reach_a.left, contact["li1"].bottom, contact["li1"].right, contact["li1"].top))
+    template.pin_around(canvas, "A", 0, reach_a)
 
-    # Y: each drain to the pin, two or more mcons each
-    primitives.via_stack(canvas, "li1", "met1", db.Box(column_y - mcon_edge, low, column_y + mcon_edge, max(low + stack, drain_n.top)))
-    primitives.via_stack(canvas, "li1", "met1", db.Box(column_y - mcon_edge, drain_p.bottom, column_y + mcon_edge, high))
-    canvas.box("li1", db.Box(drain_n.left, drain_n.bottom, column_y, drain_n.top))
-    canvas.box("li1", db.Box(drain_p.left, drain_p.bottom, column_y, drain_p.top))
+    # Y: drains joined in li1, two mcons up to a short pin
+    reach_y = db.Box(column_y - mcon_edge, low, column_y + mcon_edge, low + stack)
+    canvas.box("li1", db.Box(drain_n.left, drain_n.bottom, reach_y.right, drain_p.top))
+    primitives.via_stack(canvas, "li1", "met1", reach_y)
+    template.pin_around(canvas, "Y", SITES - 1, reach_y)
 
     template.merge_gaps(canvas, "npc", nm(rules.space("npc").min))
     return canvas

@@ -10,18 +10,20 @@ All cells share one row template. Cells are tapless, so the wells of a row are t
 |----------------------|--------------------------------------------------------------|
 | Site                 | `unit`, 0.48 um by 3.33 um, symmetry Y                       |
 | Power rails          | met1, 0.48 um wide, on y = 0 (VGND) and y = 3.33 um (VPWR), li1 under each, one mcon a site |
-| Signal pins          | vertical met1 on a site centre, across at least two met1 tracks (y = 0.185 + 0.37 k) |
+| Signal pins          | vertical met1 on a site centre, over two or three met1 tracks (y = 0.185 + 0.37 k), so that met1 wires can cross the cell |
 | N-well               | y = 1.605 um to 3.52 um, 0.19 um past each side of the cell  |
 | Body pins            | VPB on the n-well, VNB on the p-well                         |
 
-The cells of this release are listed in the table below. Transistor sizes are stated in each schematic in `schematics/`.
+The cells of this release are listed in the table below. Transistor sizes are stated in each schematic in `schematics/`. The free tracks are the pin tracks (k = 1 to 7) that a minimum met1 wire can take straight across the cell, as `python3 -m chelvo build` prints them.
 
-| Cell                | Function   | Sites | Devices (w/l in um)                       |
-|---------------------|------------|-------|-------------------------------------------|
-| `chelvo_sc__inv_1`  | Y = !A     | 3     | nfet_01v8 0.65/0.15, pfet_01v8_hvt 1.20/0.15 |
-| `chelvo_sc__tap_1`  | well ties  | 1     | none                                      |
+| Cell                | Function   | Sites | Devices (w/l in um)                          | Free met1 tracks |
+|---------------------|------------|-------|----------------------------------------------|------------------|
+| `chelvo_sc__inv_1`  | Y = !A     | 3     | nfet_01v8 0.65/0.15, pfet_01v8_hvt 1.20/0.15 | 5 (1, 2, 5, 6, 7) |
+| `chelvo_sc__tap_1`  | well ties  | 1     | none                                         | 7                |
 
 The primitives in `chelvo/primitives.py` draw fingered MOS devices with shared diffusion, taps, via stacks and poly contacts. They take every number from the rule table, use its preferred spacings wherever the row has room, and draw at least two cuts wherever two fit. A primitive that can fit only one cut records it as a fallback, and `python3 -m chelvo build` prints every fallback.
+
+The LEF abstracts carry antenna figures for OpenROAD's antenna check and repair. The LEF writer traces each signal pin through the GDS and writes the gate area (poly over diffusion) that it drives as `ANTENNAGATEAREA` and the source and drain diffusion on its net as `ANTENNADIFFAREA`.
 
 ## 2. Building and testing
 
@@ -50,3 +52,5 @@ The project needs the following tools on the PATH, with the SKY130 process kit (
 ## 4. Sign-off
 
 `make` ends with `signoff run signoff/chelvo.toml`. Only a last line of `SIGNOFF PASS` means that the library is signed off. A last line of `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, with its reason. That file is the one list of what is not met yet, and no release is made while it holds a row. The locked specification lies in `signoff/chelvo.limits.toml` and `signoff/primitives.limits.toml`, which are kept equal to the project's lock.
+
+Where `signoff` itself cannot judge a part of the design, the row's reason starts with `tool:`, says what was seen, and names the project's own check that stands in. The rails are one such part. `signoff`'s `lvs` passes a rail cut into two pieces when each piece carries the rail's label, so a unit test requires both rails of every cell to be one piece across the cell, and the fault `split_rail` plants such a cut in a copy of the project to show that the test refuses it.
