@@ -84,12 +84,6 @@ def via_reach(canvas):
     return canvas.nm(rules.cut("via").size) // 2 + canvas.nm(rules.enclosure("met1", "via").one_way)
 
 
-def pin_span(canvas, frame):
-    """Lowest bottom and highest top of a pin between the rails, at preferred met1 spacing."""
-    space = canvas.nm(canvas.rules.space("met1").preferred)
-    return frame.rail_met1 + space, frame.height - frame.rail_met1 - space
-
-
 def merge_gaps(canvas, layer, space):
     """Fill notches and gaps below space on one layer, as the rules ask for npc and implants."""
     region = canvas.region(layer).merged()
