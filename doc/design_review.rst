@@ -331,9 +331,13 @@ OpenROAD outside the project. The findings are given in the table below.
        ``python -m chelvo build`` prints the free tracks of each cell.
      - ``test_pins_span_two_or_three_tracks`` and
        ``test_inverter_leaves_five_tracks`` in ``tests/test_primitives.py``.
-       The router's passes on the project's own block come with "Routed
-       block, contact redundancy and relaxed-spacing reports, with their
-       faults".
+       A probe outside the project (60 instances of ``inv_1`` in chains and
+       fan-outs, OpenROAD with router seed 42 on 2 threads) routed in one
+       detailed-route pass with no violation, where the former LEF on the
+       same netlist needed four passes (6, 4, 3 and 0 violations), every
+       short across a Y pin. The router's passes on the project's own block
+       come with "Routed block, contact redundancy and relaxed-spacing
+       reports, with their faults".
      - ``plan:routed_block``
    * - UT-3
      - The LEF abstracts carried no antenna figures, so OpenROAD's antenna
@@ -346,5 +350,7 @@ OpenROAD outside the project. The findings are given in the table below.
        diffusion are refused.
      - The antenna test of ``tests/test_lef.py`` compares ``inv_1`` with a
        hand calculation from its drawn sizes, and ``rebuilt`` compares the
-       committed LEFs with those just built.
+       committed LEFs with those just built. OpenROAD read 0.2775 um2 on A
+       and 0.52725 um2 on Y from the committed LEF, and ``check_antennas``
+       found no violation in the probe of UT-2.
      - none
