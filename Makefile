@@ -2,12 +2,14 @@
 # Makefile   Build, views and sign-off of chelvo_sc
 # ======================================================================
 
-PYTHON ?= python3
+PYTHON  ?= python3
 SIGNOFF ?= signoff
+MAGIC   ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all gds lef verilog views signoff test unit clean
+.PHONY: all gds mag lef verilog views signoff test unit clean
 
-all: signoff
+all: mag signoff
 
 # ----------------------------------------------------------------------
 # Built views, all under build/
@@ -15,6 +17,17 @@ all: signoff
 
 gds:
 	$(PYTHON) -m chelvo build --out build/gds
+
+mag: gds
+	rm -rf build/mag
+	mkdir -p build/mag
+	for gds in build/gds/*.gds; do \
+	    cell=$$(basename $$gds .gds); \
+	    GDS_DIR=build/gds MAG_DIR=build/mag SPICE_DIR=schematics \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) flow/magic/write_mag.tcl $$cell \
+	        </dev/null >build/mag/$$cell.log 2>&1 && test -f build/mag/$$cell.mag \
+	        || { cat build/mag/$$cell.log; echo "mag: no view of $$cell"; exit 1; }; \
+	done
 
 lef: gds
 	$(PYTHON) -m chelvo.views.lef --gds build/gds --out build/lef

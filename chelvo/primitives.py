@@ -80,8 +80,8 @@ def cut_count(canvas, cut, length):
     return (1 if length >= size else 0), size + canvas.nm(space.preferred)
 
 
-def cut_row(canvas, cut, box, primitive, layer, horizontal=None):
-    """Cuts centred in box, in a row along its long side; at least two where two fit."""
+def cut_row(canvas, cut, box, primitive, layer, horizontal=None, align="centre"):
+    """Cuts in a row along the long side of box, centred or packed to one end; at least two where two fit."""
     size = canvas.nm(canvas.rules.cut(cut).size)
     if horizontal is None:
         horizontal = box.width() >= box.height()
@@ -95,7 +95,9 @@ def cut_row(canvas, cut, box, primitive, layer, horizontal=None):
         canvas.fallback(primitive, cut, box, f"{along / 1000:.3f} um holds one {cut}; two need "
                         f"{(2 * size + canvas.nm(canvas.rules.space(cut).min)) / 1000:.3f} um")
     span = (count - 1) * pitch + size
-    start = (along - span) // 2
+    start = {"low": 0, "centre": (along - span) // 2, "high": along - span}.get(align)
+    if start is None:
+        raise DrawError(f"{canvas.cell.name}: unknown cut alignment '{align}'")
     start = canvas.snap(start)
     cuts = []
     for k in range(count):
@@ -120,12 +122,13 @@ def bounds(boxes):
 # MOS fingers
 # ----------------------------------------------------------------------
 
-def column_widths(canvas, contacts):
+def column_widths(canvas, contacts, to_gate=None):
     """Diffusion taken by each source or drain column along a fingered device."""
     rules = canvas.rules
     cut = canvas.nm(rules.cut("licon1").size)
     side = canvas.nm(rules.enclosure("diff", "licon1").min)
-    to_gate = canvas.nm(rules.separation("licon1", "gate").preferred)
+    if to_gate is None:
+        to_gate = canvas.nm(rules.separation("licon1", "gate").preferred)
     gate_space = canvas.nm(rules.space("poly").preferred)
     past_gate = canvas.nm(rules.extension("diff", "poly").preferred)
     widths = []
@@ -138,66 +141,121 @@ def column_widths(canvas, contacts):
     return widths
 
 
-def mos_length(canvas, l, fingers=1, contacts=None):
+def least_widths(canvas, contacts):
+    """The narrowest columns the rule table allows, for rows with no room to spare."""
+    rules = canvas.rules
+    widths = column_widths(canvas, contacts, canvas.nm(rules.separation("licon1", "gate").min))
+    gate_space = canvas.nm(rules.space("poly").min)
+    past_gate = canvas.nm(rules.extension("diff", "poly").min)
+    for k, contacted in enumerate(contacts):
+        if not contacted:
+            widths[k] = past_gate if k in (0, len(contacts) - 1) else gate_space
+    return widths
+
+
+def mos_length(canvas, l, fingers=1, contacts=None, widths=None):
     """Length of the diffusion of a fingered device."""
     contacts = list(contacts) if contacts is not None else [True] * (fingers + 1)
-    return sum(column_widths(canvas, contacts)) + fingers * l
+    widths = widths if widths is not None else column_widths(canvas, contacts)
+    return sum(widths) + fingers * l
 
 
 @dataclasses.dataclass
 class Device:
     kind: str
-    diff: db.Box
+    diff: db.Box         # bounding box of the diffusion
     gates: list          # poly strip of each finger
     columns: list        # li1 over each contacted column, None where uncontacted
     cuts: list
 
 
-def mos(canvas, kind, w, l, x, y, fingers=1, contacts=None, threshold_box=None):
+def mos(canvas, kind, w, l, x, y, fingers=1, contacts=None, threshold_box=None,
+        widths=None, rows=None, anchor="bottom"):
     """Fingered nfet_01v8 or pfet_01v8_hvt with shared diffusion, lower left at (x, y).
 
-    The threshold layer covers the bounding box of the diffusion's enclosure and
-    threshold_box, which should adjoin the device (a cell's band of pfets).
+    w is one width or one for each finger; narrower fingers sit on the anchor
+    side, and where two fingers differ the step lies just past the licons of the
+    wider column. widths gives each column its own length, at least the rule
+    table's least. rows limits the cut row of a column to (bottom, top). The
+    threshold layer covers the diffusion's enclosure and threshold_box, which
+    should adjoin the device (a cell's band of pfets).
     """
     rules = canvas.rules
     device = rules.device(kind)
-    if w < canvas.nm(device["w_min"]) or l < canvas.nm(device["l_min"]):
-        raise DrawError(f"{canvas.cell.name}: {kind} w={w / 1000} l={l / 1000} is below the minimum")
     if fingers < 1:
         raise DrawError(f"{canvas.cell.name}: {kind} needs at least one finger")
+    finger_widths = list(w) if isinstance(w, (list, tuple)) else [w] * fingers
+    if len(finger_widths) != fingers:
+        raise DrawError(f"{canvas.cell.name}: {kind} with {fingers} fingers needs {fingers} widths")
+    if min(finger_widths) < canvas.nm(device["w_min"]) or l < canvas.nm(device["l_min"]):
+        raise DrawError(f"{canvas.cell.name}: {kind} w={min(finger_widths) / 1000} l={l / 1000} is below the minimum")
+    if anchor not in ("bottom", "top"):
+        raise DrawError(f"{canvas.cell.name}: unknown anchor '{anchor}'")
     contacts = list(contacts) if contacts is not None else [True] * (fingers + 1)
     if len(contacts) != fingers + 1:
         raise DrawError(f"{canvas.cell.name}: {kind} with {fingers} fingers needs {fingers + 1} columns")
+    least = least_widths(canvas, contacts)
+    widths = list(widths) if widths is not None else column_widths(canvas, contacts)
+    if len(widths) != fingers + 1 or any(width < floor for width, floor in zip(widths, least)):
+        raise DrawError(f"{canvas.cell.name}: {kind} columns {widths} are shorter than the rules allow {least}")
+    rows = list(rows) if rows is not None else [None] * (fingers + 1)
 
     cut = canvas.nm(rules.cut("licon1").size)
     side = canvas.nm(rules.enclosure("diff", "licon1").min)
     end = canvas.nm(rules.enclosure("diff", "licon1").one_way)
-    to_gate = canvas.nm(rules.separation("licon1", "gate").preferred)
     endcap = canvas.nm(rules.extension("poly", "diff").preferred)
     over = canvas.nm(rules.enclosure("li1", "licon1").one_way)
-    widths = column_widths(canvas, contacts)
+    height = max(finger_widths)
     length = sum(widths) + fingers * l
-    diff = canvas.box("diff", db.Box(x, y, x + length, y + w))
+
+    def span(width):
+        return (y, y + width) if anchor == "bottom" else (y + height - width, y + height)
 
     gates, columns, cuts, left = [], [], [], x
     for k, contacted in enumerate(contacts):
         width = widths[k]
+        neighbours = finger_widths[max(k - 1, 0):k + 1]
+        bottom, top = span(max(neighbours))
         if contacted:
-            inner = left + (side if k == 0 else to_gate)
-            row = db.Box(inner, y + end, inner + cut, y + w - end)
+            if k == 0:
+                inner = left + side
+            elif k == fingers:
+                inner = left + width - side - cut
+            else:
+                inner = left + (width - cut) // 2
+            inner = canvas.snap(inner)
+            low, high = rows[k] if rows[k] is not None else (bottom + end, top - end)
+            row = db.Box(inner, max(low, bottom + end), inner + cut, min(high, top - end))
             column_cuts = cut_row(canvas, "licon1", row, "mos", "licon1", False) if row.height() >= cut else []
             if not column_cuts:
-                raise DrawError(f"{canvas.cell.name}: {kind} w={w / 1000} holds no licon1")
-            span = bounds(column_cuts)
-            columns.append(canvas.box("li1", db.Box(span.left, span.bottom - over, span.right, span.top + over)))
+                raise DrawError(f"{canvas.cell.name}: {kind} column {k} holds no licon1")
+            reach = bounds(column_cuts)
+            columns.append(canvas.box("li1", db.Box(reach.left, reach.bottom - over, reach.right, reach.top + over)))
             cuts.append(column_cuts)
         else:
+            inner = left + width // 2
             columns.append(None)
             cuts.append([])
+
+        # Diffusion of this column, stepped where its two fingers differ
+        if len(neighbours) == 2 and neighbours[0] != neighbours[1]:
+            step = inner + cut + side if neighbours[0] > neighbours[1] else inner - side
+            if not contacted:
+                step = inner
+            first, second = span(neighbours[0]), span(neighbours[1])
+            canvas.box("diff", db.Box(left, first[0], step, first[1]))
+            canvas.box("diff", db.Box(step, second[0], left + width, second[1]))
+        else:
+            canvas.box("diff", db.Box(left, bottom, left + width, top))
+
         left += width
         if k < fingers:
-            gates.append(canvas.box("poly", db.Box(left, y - endcap, left + l, y + w + endcap)))
+            gate_bottom, gate_top = span(finger_widths[k])
+            canvas.box("diff", db.Box(left, gate_bottom, left + l, gate_top))
+            gates.append(canvas.box("poly", db.Box(left, gate_bottom - endcap, left + l, gate_top + endcap)))
             left += l
+    diff = db.Box(x, y, x + length, y + height)
+    canvas.replace("diff", canvas.region("diff").merged())
 
     # Implant and threshold layers
     implant = canvas.nm(rules.enclosure(f"{device['implant']}", "diff").min)
@@ -279,22 +337,24 @@ def via_stack(canvas, bottom, top, box):
 # Poly contacts
 # ----------------------------------------------------------------------
 
-def poly_contact(canvas, box):
-    """Licon1 on a poly pad, centred in box along its long side: two where two fit."""
+def poly_contact(canvas, box, vertical=None, li1_vertical=None):
+    """Licon1 on a poly pad, centred in box along its long side: two where two fit.
+
+    vertical sets the direction of the row (default: box's long side), and with
+    it the pad's longer enclosure; li1_vertical the side on which li1 takes its
+    longer enclosure (default: across the row).
+    """
     rules = canvas.rules
-    horizontal = box.width() >= box.height()
+    horizontal = box.width() >= box.height() if vertical is None else not vertical
     cuts = cut_row(canvas, "licon1", box, "poly_contact", "licon1", horizontal)
     span = bounds(cuts)
     along = canvas.nm(rules.enclosure("poly", "licon1").one_way)
     across = canvas.nm(rules.enclosure("poly", "licon1").min)
     over = canvas.nm(rules.enclosure("li1", "licon1").one_way)
     npc = canvas.nm(rules.enclosure("npc", "licon1").min)
-    if horizontal:
-        poly = span.enlarged(along, across)
-        li1 = span.enlarged(0, over)
-    else:
-        poly = span.enlarged(across, along)
-        li1 = span.enlarged(over, 0)
+    poly = span.enlarged(along, across) if horizontal else span.enlarged(across, along)
+    li1_up = horizontal if li1_vertical is None else li1_vertical
+    li1 = span.enlarged(0, over) if li1_up else span.enlarged(over, 0)
     return {
         "poly": canvas.box("poly", poly),
         "li1": canvas.box("li1", li1),

@@ -3,11 +3,14 @@
 # ======================================================================
 
 from chelvo import primitives
-from chelvo.cells import inv_1, tap_1
+from chelvo.cells import a21oi_1, fill_1, inv_1, maj3_1, tap_1
 
 RECIPES = {
     "chelvo_sc__inv_1": inv_1,
+    "chelvo_sc__maj3_1": maj3_1,
+    "chelvo_sc__a21oi_1": a21oi_1,
     "chelvo_sc__tap_1": tap_1,
+    "chelvo_sc__fill_1": fill_1,
 }
 
 

@@ -45,10 +45,13 @@ def frame(canvas, sites, body=True, implants=True):
         canvas.text("nwell_label", "VPB", canvas.nm(row.column(0)), height)
         canvas.text("pwell_label", "VNB", canvas.nm(row.column(0)), 0)
 
-    # Implant bands
+    # Implant bands. The threshold band runs through every cell, taps and
+    # fillers too, so that it stays one shape along a row and across the shared
+    # rail of two rows.
     if implants:
         canvas.box("nsdm", db.Box(0, 0, width, split))
         canvas.box("psdm", db.Box(0, split, width, height))
+    canvas.box("hvtp", db.Box(0, split, width, height))
     return Frame(width, height, rail_li1, rail_met1, split, nwell)
 
 
