@@ -11,7 +11,8 @@ went through a second one when they were added. Every finding is listed with
 its failing case, its severity, the fix that was made (or the reason why none
 was needed) and the test or run that covers it. Section 2 holds the first
 review and section 3 the second. Section 4 holds the findings of the first
-trial of the library as a user would make it, after the first landing.
+trial of the library as a user would make it, after the first landing, and
+section 5 those found while the first logic cells were drawn.
 
 Where a row has no cover yet, it names the later step that brings the test and
 the key of its row in ``signoff/pending``. The later steps are named by the
@@ -354,3 +355,94 @@ OpenROAD outside the project. The findings are given in the table below.
        and 0.52725 um2 on Y from the committed LEF, and ``check_antennas``
        found no violation in the probe of UT-2.
      - none
+
+5. Drawing the first logic cells
+================================
+
+The findings below were met while ``a21oi_1``, ``fill_1`` and their Magic
+views were drawn and judged by ``signoff run signoff/chelvo.toml``. Each
+failing case is what a check or a drawing attempt showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending
+   * - LC-1
+     - ``abutment`` placed ``a21oi_1`` and ``inv_1`` in two rows that share
+       the VPWR rail, with ``fill_1`` between them. The hvtp of the two rows
+       met across the shared rail over less than 0.38 um, and KLayout
+       reported hvtp.1 and hvtp.2. A cell without hvtp next to cells with it
+       makes such necks in any mix of rows.
+     - high
+     - Every cell carries hvtp over its whole top band, taps and fillers too,
+       as the kit's cells do, so the layer is one shape along a row and
+       across a shared rail.
+     - ``abutment`` in ``signoff run``, and
+       ``test_threshold_band_through_every_cell`` in
+       ``tests/test_primitives.py``.
+     - none
+   * - LC-2
+     - The pull-up of ``a21oi_1`` has four contacted columns. With the
+       preferred licon-to-gate spacing they need 1.66 um, and four sites
+       leave 1.56 um inside the hvtp margins. At the resulting gate pitch of
+       0.43 um, poly pads on neighbouring gates come 0.16 um apart, and no
+       li1 lane for Y fits between two pads.
+     - medium
+     - The pull-up columns and the Y column of the pull-down take the rule
+       table's least licon-to-gate spacing (0.055 um). A2's pad lies left of
+       its gate and B1's right of its own, and A2's gate steps 0.02 um left
+       between the devices, widened at each step so that the poly keeps
+       0.15 um across the offset. Y crosses the contact row on one lane of
+       minimum li1 between A1 and B1.
+     - ``drc``, ``lvs`` and ``abutment`` in ``signoff run``; the tests of
+       least column lengths in ``tests/test_primitives.py``. The report of
+       spacings below the preferred value comes with "Routed block, contact
+       redundancy and relaxed-spacing reports, with their faults".
+     - ``plan:spacing``
+   * - LC-3
+     - The internal pull-up node of ``a21oi_1`` lies on the two columns on
+       either side of the VPWR column. Joined in li1 under that column, it
+       leaves no room for the Y jog and B1's pin stack in the 0.6 um left
+       between the contact row and the pull-up.
+     - medium
+     - The node is joined in met1 above the pull-up, over tracks 6 and 7,
+       with two mcons on each column. The LEF writes it as an obstruction,
+       and only track 5 crosses the cell.
+     - ``lef`` in ``signoff run``, and the free tracks printed by
+       ``python -m chelvo build``. Whether the router copes with one free
+       track is shown by the routed block of "Routed block, contact
+       redundancy and relaxed-spacing reports, with their faults".
+     - ``plan:routed_block``
+   * - LC-4
+     - The three gate contacts of ``a21oi_1`` hold one licon each. Two licons
+       need 0.51 um along a pad, and the pads sit between gates 0.43 um
+       apart.
+     - low
+     - Recorded as fallbacks by ``poly_contact`` and printed by the build.
+       The test of built cells lists the fallbacks each cell is drawn with,
+       so a new one fails it.
+     - ``test_built_cell_fallbacks`` in ``tests/test_primitives.py``. The
+       redundancy check, which must recompute from the shapes that two
+       licons do not fit, comes with "Routed block, contact redundancy and
+       relaxed-spacing reports, with their faults".
+     - ``plan:redundancy``
+   * - LC-5
+     - The GDS carries text labels and no pin shapes, so a ``.mag`` read
+       from it has labels but no ports, and Magic writes nsdm, psdm and hvtp
+       back from its own rules, which differ from the drawn layers.
+     - medium
+     - ``flow/magic/write_mag.tcl`` reads the GDS with mask hints kept and
+       turns the labels into ports in the order of the cell's schematic,
+       failing on a pin without a label or a label without a pin.
+     - ``tests/test_magic.py`` extracts the GDS and the ``.mag`` of every
+       cell and requires equal netlists and the library's pin order. Both
+       sides are read by Magic's own GDS reader, so the test does not catch
+       a fault in that reader.
+     - none
+

@@ -2,6 +2,7 @@
 # test_primitives.py   Tests of the drawing primitives and built cells
 # ======================================================================
 
+import collections
 import pathlib
 import subprocess
 import sys
@@ -11,7 +12,7 @@ import pytest
 
 from chelvo import cells, library, rules
 from chelvo.cells import frame
-from chelvo.primitives import Canvas, DrawError, mos, poly_contact, tap, via_stack
+from chelvo.primitives import Canvas, DrawError, cut_row, least_widths, mos, poly_contact, tap, via_stack
 
 RULES = rules.load()
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -152,6 +153,93 @@ def test_uncontacted_middle_column():
     assert len(boxes(sheet, "licon1")) == 4
 
 
+@pytest.mark.parametrize("align, bottom", [("low", 0), ("centre", 55), ("high", 110)])
+def test_cut_row_alignment(align, bottom):
+    span = 3 * CUT + 2 * LICON_PREFERRED
+    assert span == 890
+    cuts = cut_row(canvas(), "licon1", db.Box(0, 0, CUT, 1000), "probe", "licon1", False, align)
+    assert len(cuts) == 3
+    assert (cuts[0].bottom, cuts[-1].top) == (bottom, bottom + span)
+
+
+def test_cut_row_unknown_alignment():
+    with pytest.raises(DrawError, match="alignment"):
+        cut_row(canvas(), "licon1", db.Box(0, 0, CUT, 1000), "probe", "licon1", False, "middle")
+
+
+LEAST = [DIFF_SIDE + CUT + 55, 2 * 55 + CUT, nm(RULES.space("poly").min), 55 + CUT + DIFF_SIDE]
+
+
+def test_least_widths_from_rule_table():
+    assert nm(RULES.separation("licon1", "gate").min) == 55
+    assert least_widths(canvas(), [True, True, False, True]) == LEAST == [265, 280, 210, 265]
+
+
+def test_columns_at_least_widths():
+    device = mos(canvas(), "pfet_01v8_hvt", 1000, L, 0, 0, fingers=3,
+                 contacts=[True, True, False, True], widths=LEAST)
+    assert device.diff.width() == sum(LEAST) + 3 * L
+    first, second, _ = device.gates
+    assert first.left - device.cuts[0][0].right == 55
+    assert device.cuts[1][0].left - first.right == 55
+    assert second.left - device.cuts[1][0].right == 55
+
+
+@pytest.mark.parametrize("column", range(4))
+def test_column_just_below_least_refused(column):
+    widths = list(LEAST)
+    widths[column] -= 5
+    with pytest.raises(DrawError, match="shorter than the rules allow"):
+        mos(canvas(), "pfet_01v8_hvt", 1000, L, 0, 0, fingers=3, contacts=[True, True, False, True], widths=widths)
+
+
+def test_cut_row_limited_to_part_of_column():
+    top = 1100 - DIFF_END
+    rows = [(top - 2 * CUT - LICON_PREFERRED, top), None]
+    device = mos(canvas(), "pfet_01v8_hvt", 1100, L, 0, 0, rows=rows)
+    assert len(device.cuts[0]) == 2
+    assert min(cut.bottom for cut in device.cuts[0]) >= rows[0][0]
+    assert max(cut.top for cut in device.cuts[0]) == top
+    assert len(device.cuts[1]) == 3
+
+
+@pytest.mark.parametrize("widths, anchor", [([650, 420], "bottom"), ([420, 650], "bottom"), ([1000, 550], "top")])
+def test_stepped_fingers(widths, anchor):
+    sheet = canvas()
+    device = mos(sheet, "pfet_01v8_hvt", widths, L, 0, 0, fingers=2, anchor=anchor)
+    diff = sheet.region("diff")
+    for gate, width in zip(device.gates, widths):
+        channel = diff & db.Region(gate)
+        assert channel.count() == 1 and channel.is_box()
+        assert channel.bbox().height() == width
+        if anchor == "bottom":
+            assert channel.bbox().bottom == 0
+        else:
+            assert channel.bbox().top == max(widths)
+
+    # The shared column keeps the wider finger's height over its licons
+    shared = device.cuts[1]
+    assert len(shared) == 2
+    around = bounds_of(shared).enlarged(DIFF_SIDE, DIFF_END)
+    assert (db.Region(around) - diff).is_empty()
+
+
+def test_finger_widths_must_match_fingers():
+    with pytest.raises(DrawError, match="needs 2 widths"):
+        mos(canvas(), "nfet_01v8", [650], L, 0, 0, fingers=2)
+    with pytest.raises(DrawError, match="below the minimum"):
+        mos(canvas(), "nfet_01v8", [650, 415], L, 0, 0, fingers=2)
+    with pytest.raises(DrawError, match="anchor"):
+        mos(canvas(), "nfet_01v8", 650, L, 0, 0, anchor="middle")
+
+
+def bounds_of(boxes):
+    total = db.Box()
+    for box in boxes:
+        total += box
+    return total
+
+
 # ======================================================================
 # Taps
 # ======================================================================
@@ -271,13 +359,36 @@ def test_poly_contact_one_just_below_limit():
     assert recorded == [("poly_contact", "licon1")]
 
 
+def test_poly_contact_turned_upright():
+    along = nm(RULES.enclosure("poly", "licon1").one_way)
+    across = nm(RULES.enclosure("poly", "licon1").min)
+    over = nm(RULES.enclosure("li1", "licon1").one_way)
+    assert (along, across, over) == (80, 50, 80)
+    sheet = canvas()
+    pad = poly_contact(sheet, db.Box(0, 0, CUT, CUT), vertical=True, li1_vertical=True)
+    assert pad["poly"] == db.Box(-across, -along, CUT + across, CUT + along)
+    assert pad["li1"] == db.Box(0, -over, CUT, CUT + over)
+
+    sheet = canvas()
+    pad = poly_contact(sheet, db.Box(0, 0, CUT, CUT))
+    assert pad["poly"] == db.Box(-along, -across, CUT + along, CUT + across)
+    assert pad["li1"] == db.Box(0, -over, CUT, CUT + over)
+
+
 # ======================================================================
 # Built cells
 # ======================================================================
 
 OUTLINES = {
     "chelvo_sc__inv_1": (1440, 3330),
+    "chelvo_sc__a21oi_1": (1920, 3330),
     "chelvo_sc__tap_1": (480, 3330),
+    "chelvo_sc__fill_1": (480, 3330),
+}
+
+# One-cut fallbacks each cell is drawn with, by primitive and cut layer
+FALLBACKS = {
+    "chelvo_sc__a21oi_1": {("poly_contact", "licon1"): 3},
 }
 
 
@@ -320,9 +431,22 @@ def test_rails_are_whole(name):
             assert (inside ^ db.Region(band)).is_empty(), f"{name}: the {rail} rail on {layer} is not one piece across the cell"
 
 
-@pytest.mark.parametrize("name", sorted(OUTLINES))
-def test_built_cell_has_no_fallback(name):
-    assert cells.draw(name, rules.load()).fallbacks == []
+@pytest.mark.parametrize("name", sorted(library.CELLS))
+def test_built_cell_fallbacks(name):
+    drawn = cells.draw(name, rules.load()).fallbacks
+    counted = collections.Counter((fallback.primitive, fallback.layer) for fallback in drawn)
+    assert dict(counted) == FALLBACKS.get(name, {})
+    for fallback in drawn:
+        left, bottom, right, top = fallback.where
+        assert min(right - left, top - bottom) < 2 * CUT + LICON_SPACE
+
+
+@pytest.mark.parametrize("name", sorted(library.CELLS))
+def test_threshold_band_through_every_cell(name):
+    drawn = cells.draw(name, RULES)
+    width = nm(library.cell(name).sites * RULES.row.site_width)
+    band = db.Region(db.Box(0, nm(RULES.row.implant_split), width, nm(RULES.row.height)))
+    assert (band - drawn.region("hvtp")).is_empty()
 
 
 # ======================================================================

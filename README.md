@@ -13,13 +13,18 @@ All cells share one row template. Cells are tapless, so the wells of a row are t
 | Signal pins          | vertical met1 on a site centre, over two or three met1 tracks (y = 0.185 + 0.37 k), so that met1 wires can cross the cell |
 | N-well               | y = 1.605 um to 3.52 um, 0.19 um past each side of the cell  |
 | Body pins            | VPB on the n-well, VNB on the p-well                         |
+| Implants             | nsdm below y = 1.605 um and psdm above it; hvtp over the whole top band of every cell, taps and fillers too |
 
 The cells of this release are listed in the table below. Transistor sizes are stated in each schematic in `schematics/`. The free tracks are the pin tracks (k = 1 to 7) that a minimum met1 wire can take straight across the cell, as `python3 -m chelvo build` prints them.
 
 | Cell                | Function   | Sites | Devices (w/l in um)                          | Free met1 tracks |
 |---------------------|------------|-------|----------------------------------------------|------------------|
 | `chelvo_sc__inv_1`  | Y = !A     | 3     | nfet_01v8 0.65/0.15, pfet_01v8_hvt 1.20/0.15 | 5 (1, 2, 5, 6, 7) |
+| `chelvo_sc__a21oi_1` | Y = !((A1 & A2) \| B1) | 4 | nfet_01v8 0.65/0.15 (3), pfet_01v8_hvt 1.10/0.15 (3) | 1 (5) |
 | `chelvo_sc__tap_1`  | well ties  | 1     | none                                         | 7                |
+| `chelvo_sc__fill_1` | row filler | 1     | none                                         | 7                |
+
+`chelvo_sc__a21oi_1` fits four sites only with the rule table's least licon-to-gate spacing in its pull-up, one licon in each of its three gate contacts, and its internal pull-up node joined in met1 over tracks 6 and 7 (written as an obstruction in its LEF). That costs routing room, so only track 5 crosses it. `chelvo_sc__maj3_1` is not drawn yet and stays in `signoff/pending`.
 
 The primitives in `chelvo/primitives.py` draw fingered MOS devices with shared diffusion, taps, via stacks and poly contacts. They take every number from the rule table, use its preferred spacings wherever the row has room, and draw at least two cuts wherever two fit. A primitive that can fit only one cut records it as a fallback, and `python3 -m chelvo build` prints every fallback.
 
@@ -35,7 +40,7 @@ and the unit tests are run, followed by the same build, by
 
     make test
 
-Every generator writes under `build/` (`build/gds`, `build/lef`, `build/verilog`). The committed views in `lef/` and `verilog/` are refreshed from there by `make views`, and the check `rebuilt` of `signoff` compares the two.
+Every generator writes under `build/` (`build/gds`, `build/mag`, `build/lef`, `build/verilog`). The Magic view of each cell, `build/mag/CELL.mag`, is written from its GDS by `flow/magic/write_mag.tcl` (`make mag`), which turns the GDS labels into ports in the order of the cell's schematic. A unit test extracts each GDS and its `.mag` with Magic and requires equal netlists. The committed views in `lef/` and `verilog/` are refreshed from there by `make views`, and the check `rebuilt` of `signoff` compares the two.
 
 ## 3. Tools
 
@@ -44,7 +49,7 @@ The project needs the following tools on the PATH, with the SKY130 process kit (
 | Tool                       | Used for                                             |
 |----------------------------|------------------------------------------------------|
 | `signoff`                  | sign-off of the library: DRC, LVS, LEF, abutment and the rest |
-| Magic, Netgen, KLayout     | run by `signoff` for extraction, LVS and DRC          |
+| Magic, Netgen, KLayout     | run by `signoff` for extraction, LVS and DRC; Magic also writes the `.mag` views |
 | ngspice                    | run by `signoff` for the logic check                  |
 | Icarus Verilog             | unit tests of the Verilog models                      |
 | Python 3.11                | generators and tests, with the packages of `requirements.txt` |
