@@ -195,6 +195,22 @@ def test_built_inverter_antenna(tmp_path):
         assert not [key for key in pins[name] if key.startswith("ANTENNA")]
 
 
+def test_built_a21oi_antenna(tmp_path):
+    name = "chelvo_sc__a21oi_1"
+    gds = tmp_path / f"{name}.gds"
+    cells.draw(name, RULES).write(gds)
+    pins, _ = parse(lef.lef_text(name, gds, RULES))
+
+    # Y drains: the pull-down column between two gates at the least licon
+    # spacing, and the outer pull-up column
+    length, nfet_width, pfet_width = 0.15, 0.65, 1.10
+    inner = 0.055 + 0.17 + 0.055
+    outer = 0.055 + 0.17 + 0.04
+    for pin in ("A1", "A2", "B1"):
+        assert abs(pins[pin]["ANTENNAGATEAREA"] - length * (nfet_width + pfet_width)) < 0.001
+    assert abs(pins["Y"]["ANTENNADIFFAREA"] - (inner * nfet_width + outer * pfet_width)) < 0.001
+
+
 @pytest.mark.parametrize("extra, gate_area", [
     ([], 0.2175),
     ([("diff", (0.55, 1.6, 1.3, 1.8))], 0.2175 + 0.15 * 0.2),
