@@ -53,8 +53,8 @@ def _out(name):
 CELLS = {cell.name: cell for cell in [
     Cell("chelvo_sc__inv_1", 3, (_in("A"), VGND, VNB, VPB, VPWR, _out("Y")),
          {"Y": "!A"}, "sky130_fd_sc_hd__inv_1"),
-    # Cell("chelvo_sc__maj3_1", 8, (_in("A"), _in("B"), _in("C"), VGND, VNB, VPB, VPWR, _out("X")),
-    #      {"X": "(A & B) | (A & C) | (B & C)"}, "sky130_fd_sc_hd__maj3_1"),
+    Cell("chelvo_sc__maj3_1", 8, (_in("A"), _in("B"), _in("C"), VGND, VNB, VPB, VPWR, _out("X")),
+         {"X": "(A & B) | (A & C) | (B & C)"}, "sky130_fd_sc_hd__maj3_1"),
     Cell("chelvo_sc__a21oi_1", 4, (_in("A1"), _in("A2"), _in("B1"), VGND, VNB, VPB, VPWR, _out("Y")),
          {"Y": "!((A1 & A2) | B1)"}, "sky130_fd_sc_hd__a21oi_1"),
     Cell("chelvo_sc__tap_1", 1, (VGND, VPWR), {}, "sky130_fd_sc_hd__tapvpwrvgnd_1", "CORE WELLTAP"),

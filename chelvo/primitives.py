@@ -174,8 +174,9 @@ def mos(canvas, kind, w, l, x, y, fingers=1, contacts=None, threshold_box=None,
     """Fingered nfet_01v8 or pfet_01v8_hvt with shared diffusion, lower left at (x, y).
 
     w is one width or one for each finger; narrower fingers sit on the anchor
-    side, and where two fingers differ the step lies just past the licons of the
-    wider column. widths gives each column its own length, at least the rule
+    side, and where two fingers differ the step lies just past the licons of
+    their shared column, which must be contacted and long enough to keep the
+    poly to diffusion spacing from the narrower gate. widths gives each column its own length, at least the rule
     table's least. rows limits the cut row of a column to (bottom, top). The
     threshold layer covers the diffusion's enclosure and threshold_box, which
     should adjoin the device (a cell's band of pfets).
@@ -237,11 +238,17 @@ def mos(canvas, kind, w, l, x, y, fingers=1, contacts=None, threshold_box=None,
             columns.append(None)
             cuts.append([])
 
-        # Diffusion of this column, stepped where its two fingers differ
+        # Diffusion of this column, stepped where its two fingers differ. The
+        # step lies just past the licons, and the wider part keeps the poly to
+        # diffusion spacing from the narrower finger's gate.
         if len(neighbours) == 2 and neighbours[0] != neighbours[1]:
-            step = inner + cut + side if neighbours[0] > neighbours[1] else inner - side
             if not contacted:
-                step = inner
+                raise DrawError(f"{canvas.cell.name}: {kind} steps its width only at a contacted column")
+            step = inner + cut + side if neighbours[0] > neighbours[1] else inner - side
+            clearance = (left + width - step) if neighbours[0] > neighbours[1] else (step - left)
+            if clearance < canvas.nm(rules.separation("poly", "diff").min):
+                raise DrawError(f"{canvas.cell.name}: {kind} column {k} is too short to step its width "
+                                f"{clearance / 1000} um from the narrower gate")
             first, second = span(neighbours[0]), span(neighbours[1])
             canvas.box("diff", db.Box(left, first[0], step, first[1]))
             canvas.box("diff", db.Box(step, second[0], left + width, second[1]))

@@ -359,8 +359,8 @@ OpenROAD outside the project. The findings are given in the table below.
 5. Drawing the first logic cells
 ================================
 
-The findings below were met while ``a21oi_1``, ``fill_1`` and their Magic
-views were drawn and judged by ``signoff run signoff/chelvo.toml``. Each
+The findings below were met while ``maj3_1``, ``a21oi_1``, ``fill_1`` and
+their Magic views were drawn and judged by ``signoff run signoff/chelvo.toml``. Each
 failing case is what a check or a drawing attempt showed.
 
 .. list-table::
@@ -445,4 +445,35 @@ failing case is what a check or a drawing attempt showed.
        sides are read by Magic's own GDS reader, so the test does not catch
        a fault in that reader.
      - none
+   * - LC-6
+     - With ``maj3_1`` in the library, ``abutment`` placed two ``tap_1`` on
+       either side of a shared VGND rail, one site apart. Each tap's psdm ran
+       to the rail and to both sides of the cell, so the two taps' psdm and
+       their neighbours' nsdm met corner to corner, and KLayout reported
+       nsdm.1, nsdm.2, psdm.1 and psdm.2. ``tapcell`` places taps in such a
+       checkerboard in a real block.
+     - high
+     - Every cell's nsdm reaches 0.19 um past VGND and its psdm 0.19 um past
+       VPWR, half the implant width, as the kit's cells do. ``tap_1`` has the
+       same strips along its rails, with its own psdm and nsdm between them,
+       so every cell meets the next row with nsdm on VGND and psdm on VPWR.
+     - ``abutment`` in ``signoff run``, whose array holds the diagonal pair
+       of taps (at x = 4.80 um, y = 26.64 um of its placed cells).
+     - none
+   * - LC-7
+     - The mirror form of ``maj3_1`` (ten devices, C next to Z), which was
+       fastest at schematic level, could not be laid out in eight sites
+       without a met1 jumper: its Z column lies between the two A gates and
+       between the two B gates, so both input links cross Z in li1.
+     - low
+     - ``maj3_1`` uses three series pairs (twelve first-stage devices), with Z
+       drawn as a U of li1 around the input wiring. An ngspice run on Magic
+       extractions of this cell and of ``sky130_fd_sc_hd__maj3_1`` at tt with
+       100 ps edges and 10 fF gave a worst delay of 353 ps against 392 ps and
+       a mean input charge about 1.20 times the kit's, with A alone at about
+       1.46 times because its link runs beside Z. This run was outside the
+       project and is not repeated in CI.
+     - The comparison bench ``compare_maj3_1`` comes with "Comparison with
+       sky130_fd_sc_hd and the primitive test structures".
+     - ``chelvo:spec:maj3_1_delay``, ``chelvo:spec:maj3_1_cap``
 

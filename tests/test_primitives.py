@@ -203,10 +203,15 @@ def test_cut_row_limited_to_part_of_column():
     assert len(device.cuts[1]) == 3
 
 
+SEPARATION = nm(RULES.separation("poly", "diff").min)                # 75
+STEPPED = [285, CUT + 2 * (SEPARATION + DIFF_SIDE), 285]           # shared column at the limit
+
+
 @pytest.mark.parametrize("widths, anchor", [([650, 420], "bottom"), ([420, 650], "bottom"), ([1000, 550], "top")])
 def test_stepped_fingers(widths, anchor):
+    assert STEPPED[1] == 400
     sheet = canvas()
-    device = mos(sheet, "pfet_01v8_hvt", widths, L, 0, 0, fingers=2, anchor=anchor)
+    device = mos(sheet, "pfet_01v8_hvt", widths, L, 0, 0, fingers=2, anchor=anchor, widths=STEPPED)
     diff = sheet.region("diff")
     for gate, width in zip(device.gates, widths):
         channel = diff & db.Region(gate)
@@ -217,11 +222,25 @@ def test_stepped_fingers(widths, anchor):
         else:
             assert channel.bbox().top == max(widths)
 
-    # The shared column keeps the wider finger's height over its licons
+    # The shared column keeps the wider finger's height over its licons, and
+    # its step lies at least the poly to diffusion spacing from the narrower gate
     shared = device.cuts[1]
     assert len(shared) == 2
     around = bounds_of(shared).enlarged(DIFF_SIDE, DIFF_END)
     assert (db.Region(around) - diff).is_empty()
+    narrow = device.gates[1] if widths[0] > widths[1] else device.gates[0]
+    steps = [edge.p1.x for edge in diff.edges().each() if edge.dx() == 0 and device.gates[0].right < edge.p1.x < device.gates[1].left]
+    assert len(steps) == 1
+    assert min(abs(steps[0] - narrow.left), abs(steps[0] - narrow.right)) == SEPARATION
+
+
+def test_step_too_near_the_narrower_gate():
+    with pytest.raises(DrawError, match="too short to step"):
+        mos(canvas(), "nfet_01v8", [650, 420], L, 0, 0, fingers=2, widths=[285, STEPPED[1] - 10, 285])
+    with pytest.raises(DrawError, match="too short to step"):
+        mos(canvas(), "nfet_01v8", [650, 420], L, 0, 0, fingers=2)
+    with pytest.raises(DrawError, match="only at a contacted column"):
+        mos(canvas(), "nfet_01v8", [650, 420], L, 0, 0, fingers=2, contacts=[True, False, True])
 
 
 def test_finger_widths_must_match_fingers():
@@ -381,6 +400,7 @@ def test_poly_contact_turned_upright():
 
 OUTLINES = {
     "chelvo_sc__inv_1": (1440, 3330),
+    "chelvo_sc__maj3_1": (3840, 3330),
     "chelvo_sc__a21oi_1": (1920, 3330),
     "chelvo_sc__tap_1": (480, 3330),
     "chelvo_sc__fill_1": (480, 3330),
@@ -388,6 +408,7 @@ OUTLINES = {
 
 # One-cut fallbacks each cell is drawn with, by primitive and cut layer
 FALLBACKS = {
+    "chelvo_sc__maj3_1": {("mos", "licon1"): 6, ("poly_contact", "licon1"): 5},
     "chelvo_sc__a21oi_1": {("poly_contact", "licon1"): 3},
 }
 

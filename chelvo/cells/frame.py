@@ -45,14 +45,23 @@ def frame(canvas, sites, body=True, implants=True):
         canvas.text("nwell_label", "VPB", canvas.nm(row.column(0)), height)
         canvas.text("pwell_label", "VNB", canvas.nm(row.column(0)), 0)
 
-    # Implant bands. The threshold band runs through every cell, taps and
-    # fillers too, so that it stays one shape along a row and across the shared
-    # rail of two rows.
+    # Implant bands reach half an implant width past each rail, as the kit's
+    # cells do, so that every cell meets the next row with nsdm on VGND and
+    # psdm on VPWR, whatever lies diagonally across the rail. The threshold
+    # band runs through every cell, taps and fillers too.
     if implants:
-        canvas.box("nsdm", db.Box(0, 0, width, split))
-        canvas.box("psdm", db.Box(0, split, width, height))
+        reach = implant_overhang(canvas)
+        canvas.box("nsdm", db.Box(0, -reach, width, split))
+        canvas.box("psdm", db.Box(0, split, width, height + reach))
     canvas.box("hvtp", db.Box(0, split, width, height))
     return Frame(width, height, rail_li1, rail_met1, split, nwell)
+
+
+def implant_overhang(canvas):
+    """Half the widest implant width or spacing: each row's share of a strip along a rail."""
+    rules = canvas.rules
+    sizes = [canvas.nm(rule.min) for layer in ("nsdm", "psdm") for rule in (rules.width(layer), rules.space(layer))]
+    return max(sizes) // 2
 
 
 def pin_width(canvas):

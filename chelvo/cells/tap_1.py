@@ -19,17 +19,23 @@ def draw(canvas):
     cut = nm(rules.cut("licon1").size)
     end = nm(rules.enclosure("tap", "licon1").one_way)
     length = 2 * cut + nm(rules.space("licon1").preferred) + 2 * end
-    edge = nm(rules.space("diff").preferred) // 2
     x = nm(rules.row.column(0)) - cut // 2
 
-    # Implant bands stay an implant space away from the logic cells' bands
+    # Implants: the logic cells' strip along each rail, then the taps' own
+    # implant, an implant space away from the logic cells' bands
+    reach = template.implant_overhang(canvas)
     implant_space = max(nm(rules.space("nsdm").min), nm(rules.space("psdm").min))
-    canvas.box("psdm", db.Box(0, 0, width, cell.split - implant_space))
-    canvas.box("nsdm", db.Box(0, cell.split + implant_space, width, height))
+    canvas.box("nsdm", db.Box(0, -reach, width, reach))
+    canvas.box("psdm", db.Box(0, reach, width, cell.split - implant_space))
+    canvas.box("nsdm", db.Box(0, cell.split + implant_space, width, height - reach))
+    canvas.box("psdm", db.Box(0, height - reach, width, height + reach))
 
     # p-tap on VGND, n-tap on VPWR
-    ptap = primitives.tap(canvas, "ptap", x, edge, length)
-    ntap = primitives.tap(canvas, "ntap", x, height - edge - length, length)
+    inside = max(nm(rules.enclosure("psdm", "diff").min), nm(rules.enclosure("nsdm", "diff").min))
+    if length > cell.split - implant_space - reach - 2 * inside:
+        raise primitives.DrawError(f"{canvas.cell.name}: the taps do not fit their implants")
+    ptap = primitives.tap(canvas, "ptap", x, reach + inside, length)
+    ntap = primitives.tap(canvas, "ntap", x, height - reach - inside - length, length)
     canvas.box("li1", db.Box(ptap.left, 0, ptap.right, ptap.bottom))
     canvas.box("li1", db.Box(ntap.left, ntap.top, ntap.right, height))
     return canvas

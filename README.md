@@ -20,11 +20,14 @@ The cells of this release are listed in the table below. Transistor sizes are st
 | Cell                | Function   | Sites | Devices (w/l in um)                          | Free met1 tracks |
 |---------------------|------------|-------|----------------------------------------------|------------------|
 | `chelvo_sc__inv_1`  | Y = !A     | 3     | nfet_01v8 0.65/0.15, pfet_01v8_hvt 1.20/0.15 | 5 (1, 2, 5, 6, 7) |
+| `chelvo_sc__maj3_1` | X = AB + AC + BC | 8 | nfet_01v8 0.42/0.15 (6) and 0.65/0.15, pfet_01v8_hvt 0.55/0.15 (6) and 1.00/0.15 | 5 (1, 2, 5, 6, 7) |
 | `chelvo_sc__a21oi_1` | Y = !((A1 & A2) \| B1) | 4 | nfet_01v8 0.65/0.15 (3), pfet_01v8_hvt 1.10/0.15 (3) | 1 (5) |
 | `chelvo_sc__tap_1`  | well ties  | 1     | none                                         | 7                |
 | `chelvo_sc__fill_1` | row filler | 1     | none                                         | 7                |
 
-`chelvo_sc__a21oi_1` fits four sites only with the rule table's least licon-to-gate spacing in its pull-up, one licon in each of its three gate contacts, and its internal pull-up node joined in met1 over tracks 6 and 7 (written as an obstruction in its LEF). That costs routing room, so only track 5 crosses it. `chelvo_sc__maj3_1` is not drawn yet and stays in `signoff/pending`.
+`chelvo_sc__a21oi_1` fits four sites only with the rule table's least licon-to-gate spacing in its pull-up, one licon in each of its three gate contacts, and its internal pull-up node joined in met1 over tracks 6 and 7 (written as an obstruction in its LEF). That costs routing room, so only track 5 crosses it.
+
+`chelvo_sc__maj3_1` is a first stage of three series pairs (A and B, B and C, C and A) in each network, driving Z = !X, and an inverter. Its internal node Z runs as a U of li1 (up the left edge, over the pull-down and under the pull-up), so every input wire lies inside it and nothing crosses in li1. The two B gates and the two C gates are joined by poly bridges with one contact each, and A's two end gates by an li1 link. The first-stage devices are too narrow for two licons a column, so six columns and five gate contacts hold one licon each, as the build prints.
 
 The primitives in `chelvo/primitives.py` draw fingered MOS devices with shared diffusion, taps, via stacks and poly contacts. They take every number from the rule table, use its preferred spacings wherever the row has room, and draw at least two cuts wherever two fit. A primitive that can fit only one cut records it as a fallback, and `python3 -m chelvo build` prints every fallback.
 
