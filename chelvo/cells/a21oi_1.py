@@ -130,7 +130,8 @@ def draw(canvas):
     stacks = {}
     for name in ("A1", "A2", "B1"):
         site, track = PINS[name]
-        stacks[name] = _stack(canvas, site, track)
+        stacks[name] = template.stack_box(canvas, site, track)
+        primitives.via_stack(canvas, "li1", "met1", stacks[name])
         template.pin_around(canvas, name, site, stacks[name])
     a1 = pads["A1"]["li1"]
     if a1.left > stacks["A1"].right:
@@ -160,19 +161,4 @@ def draw(canvas):
 
     template.merge_gaps(canvas, "npc", nm(rules.space("npc").min))
     return canvas
-
-
-def _stack(canvas, site, track):
-    """li1 and met1 with two mcons on a site centre, between a track and the next."""
-    rules, row = canvas.rules, canvas.rules.row
-    nm = canvas.nm
-    mcon = nm(rules.cut("mcon").size)
-    half = mcon // 2 + nm(rules.enclosure("met1", "mcon").min)
-    tall = 2 * mcon + nm(rules.space("mcon").preferred) + 2 * nm(rules.enclosure("met1", "mcon").one_way)
-    x = nm(row.column(site))
-    middle = (nm(row.track(track)) + nm(row.track(track + 1))) // 2
-    low = canvas.snap(middle - tall // 2)
-    box = db.Box(x - half, low, x + half, low + tall)
-    primitives.via_stack(canvas, "li1", "met1", box)
-    return box
 

@@ -79,6 +79,18 @@ def pin(canvas, name, site, bottom, top):
     return box
 
 
+def stack_box(canvas, site, track):
+    """li1 and met1 for two mcons on a site centre, centred between a track and the next."""
+    rules, row = canvas.rules, canvas.rules.row
+    mcon = canvas.nm(rules.cut("mcon").size)
+    half = mcon // 2 + canvas.nm(rules.enclosure("met1", "mcon").min)
+    tall = 2 * mcon + canvas.nm(rules.space("mcon").preferred) + 2 * canvas.nm(rules.enclosure("met1", "mcon").one_way)
+    x = canvas.nm(row.column(site))
+    middle = (canvas.nm(row.track(track)) + canvas.nm(row.track(track + 1))) // 2
+    low = canvas.snap(middle - tall // 2)
+    return db.Box(x - half, low, x + half, low + tall)
+
+
 def pin_around(canvas, name, site, box):
     """A pin over box that also takes vias on the two tracks nearest its middle."""
     row = canvas.rules.row

@@ -59,23 +59,14 @@ def draw(canvas):
     pad = contact["poly"]
     canvas.box("poly", db.Box(pad.left, pad.bottom, gate.right, pad.top))
 
-    # Pins on tracks 3 and 4
-    mcon = nm(rules.cut("mcon").size)
-    stack = 2 * mcon + nm(rules.space("mcon").preferred) + 2 * nm(rules.enclosure("met1", "mcon").one_way)
-    mcon_edge = mcon // 2 + nm(rules.enclosure("met1", "mcon").min)
-    middle = (nm(rules.row.track(3)) + nm(rules.row.track(4))) // 2
-    low = canvas.snap(middle - stack // 2)
-    column_a = nm(rules.row.column(0))
-    column_y = nm(rules.row.column(SITES - 1))
-
-    # A: li1 from the contact to a short pin, two mcons
-    reach_a = db.Box(column_a - mcon_edge, low, column_a + mcon_edge, low + stack)
+    # A: li1 from the contact to a short pin on tracks 3 and 4, two mcons
+    reach_a = template.stack_box(canvas, 0, 3)
     primitives.via_stack(canvas, "li1", "met1", reach_a)
     canvas.box("li1", db.Box(reach_a.left, contact["li1"].bottom, contact["li1"].right, contact["li1"].top))
     template.pin_around(canvas, "A", 0, reach_a)
 
     # Y: drains joined in li1, two mcons up to a short pin
-    reach_y = db.Box(column_y - mcon_edge, low, column_y + mcon_edge, low + stack)
+    reach_y = template.stack_box(canvas, SITES - 1, 3)
     canvas.box("li1", db.Box(drain_n.left, drain_n.bottom, reach_y.right, drain_p.top))
     primitives.via_stack(canvas, "li1", "met1", reach_y)
     template.pin_around(canvas, "Y", SITES - 1, reach_y)

@@ -139,9 +139,7 @@ def draw(canvas):
         return primitives.poly_contact(canvas, box, vertical=True, li1_vertical=li1_vertical)
 
     # X's stack sets Zg's contact, and Zg's sets A's second
-    x_stack = db.Box(site("X") - half, 0, site("X") + half, tall)
-    middle = (nm(row.track(TRACK)) + nm(row.track(TRACK + 1))) // 2
-    x_stack.move(0, canvas.snap(middle - tall // 2))
+    x_stack = template.stack_box(canvas, PINS["X"], TRACK)
     zg_left = x_stack.left - li_preferred - cut
     a_second_left = zg_left - poly_across - poly_space - poly_across - cut
 
