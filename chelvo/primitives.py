@@ -173,13 +173,14 @@ def mos(canvas, kind, w, l, x, y, fingers=1, contacts=None, threshold_box=None,
         widths=None, rows=None, anchor="bottom"):
     """Fingered nfet_01v8 or pfet_01v8_hvt with shared diffusion, lower left at (x, y).
 
-    w is one width or one for each finger; narrower fingers sit on the anchor
-    side, and where two fingers differ the step lies just past the licons of
-    their shared column, which must be contacted and long enough to keep the
-    poly to diffusion spacing from the narrower gate. widths gives each column its own length, at least the rule
-    table's least. rows limits the cut row of a column to (bottom, top). The
-    threshold layer covers the diffusion's enclosure and threshold_box, which
-    should adjoin the device (a cell's band of pfets).
+    w is one width or one for each finger, and narrower fingers sit on the
+    anchor side. Where two fingers differ, the step lies just past the licons
+    of their shared column, which must be contacted and long enough to keep
+    the poly to diffusion spacing from the narrower gate. widths gives each
+    column its own length, at least the rule table's least. rows limits the
+    cut row of a column to (bottom, top). The threshold layer covers the
+    diffusion's enclosure and threshold_box, which should adjoin the device
+    (a cell's band of pfets).
     """
     rules = canvas.rules
     device = rules.device(kind)
