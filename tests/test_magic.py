@@ -10,7 +10,6 @@ import pathlib
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
 
@@ -215,27 +214,18 @@ def compare(reference, view):
 # ======================================================================
 
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds")
-    result = subprocess.run([sys.executable, "-m", "chelvo", "build", "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
-    assert result.returncode == 0, result.stderr
-    return out
-
-
-@pytest.fixture(scope="module")
-def views(gds, tmp_path_factory):
+def views(built, tmp_path_factory):
     done = {}
 
     def view(name):
         if name not in done:
             folder = tmp_path_factory.mktemp(name)
-            source = gds / f"{name}.gds"
+            source = built / f"{name}.gds"
             schematic = SCHEMATICS / f"{name}.spice"
 
             # GDS extracted while the view is written
             with concurrent.futures.ThreadPoolExecutor(2) as pool:
-                writing = pool.submit(write_mag, name, gds, folder / "mag", folder / "write")
+                writing = pool.submit(write_mag, name, built, folder / "mag", folder / "write")
                 extracting = pool.submit(extract, source, folder / "gds", schematic)
                 mag, from_gds = writing.result(), extracting.result()
             done[name] = {"mag": mag, "gds": from_gds, "view": extract(mag, folder / "view")}

@@ -4,8 +4,6 @@
 
 import collections
 import pathlib
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
@@ -411,15 +409,6 @@ FALLBACKS = {
     "chelvo_sc__maj3_1": {("mos", "licon1"): 6, ("poly_contact", "licon1"): 5},
     "chelvo_sc__a21oi_1": {("poly_contact", "licon1"): 3},
 }
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds")
-    result = subprocess.run([sys.executable, "-m", "chelvo", "build", "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stderr
-    return out
 
 
 @pytest.mark.parametrize("name", sorted(OUTLINES))

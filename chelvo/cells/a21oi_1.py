@@ -41,8 +41,8 @@ def draw(canvas):
     mcon_met1 = nm(rules.enclosure("met1", "mcon").min)
     mcon_met1_end = nm(rules.enclosure("met1", "mcon").one_way)
     pair = 2 * mcon + nm(rules.space("mcon").preferred)
-    n_edge = nm(rules.space("diff").preferred) // 2
-    p_edge = max(n_edge, nm(rules.enclosure("hvtp", "pdiff").min))
+    n_edge = template.diff_edge(canvas, "nfet_01v8")
+    p_edge = template.diff_edge(canvas, "pfet_01v8_hvt")
 
     # Pull-up: [P] A2 [VPWR] A1 [P] B1 [Y], four contacted columns. The
     # preferred licon-to-gate spacing does not fit in four sites, so the
@@ -59,9 +59,8 @@ def draw(canvas):
     y_jog_top = high[0] - li_over - li_space
     y_jog = y_jog_top - nm(rules.width("li1").min)
     p_rows = [high, None, high, (y_jog + li_over, p_top - diff_end)]
-    threshold = db.Box(0, cell.split, width, height)
     pfet = primitives.mos(canvas, "pfet_01v8_hvt", nm(PFET_W), nm(L), p_edge, p_bottom, fingers=3,
-                          contacts=p_contacts, widths=p_widths, rows=p_rows, threshold_box=threshold)
+                          contacts=p_contacts, widths=p_widths, rows=p_rows)
     gates = [gate.left for gate in pfet.gates]
 
     # Pull-down: [VGND] A2 [n] A1 [Y] B1 [VGND], gates in line with the pull-up

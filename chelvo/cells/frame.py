@@ -64,6 +64,15 @@ def implant_overhang(canvas):
     return max(sizes) // 2
 
 
+def diff_edge(canvas, kind):
+    """Least distance from the cell's side to a device's diffusion: half the
+    diffusion spacing, and for a pfet the threshold layer's enclosure too."""
+    rules = canvas.rules
+    edge = canvas.nm(rules.space("diff").preferred) // 2
+    threshold = rules.device(kind)["threshold"]
+    return max(edge, canvas.nm(rules.enclosure(threshold, "pdiff").min)) if threshold else edge
+
+
 def pin_width(canvas):
     """A met1 pin takes a via with its enclosure on both sides."""
     rules = canvas.rules

@@ -25,17 +25,14 @@ def draw(canvas):
     diff_end = nm(rules.enclosure("diff", "licon1").one_way)
     poly_half = nm(rules.space("poly").preferred) // 2
     endcap = nm(rules.extension("poly", "diff").preferred)
-    to_edge = max(nm(rules.space("diff").preferred) // 2, nm(rules.enclosure("hvtp", "pdiff").min))
 
     # Diffusion rows, as near the rails as the rail li1 allows
     n_bottom = max(cell.rail_li1 + li_space + li_over - diff_end, poly_half + endcap)
     p_top = min(height - cell.rail_li1 - li_space - li_over + diff_end, height - poly_half - endcap)
-    left = width - to_edge - primitives.mos_length(canvas, nm(L))
+    left = width - template.diff_edge(canvas, "pfet_01v8_hvt") - primitives.mos_length(canvas, nm(L))
 
-    threshold = db.Box(0, cell.split, width, height)
     nfet = primitives.mos(canvas, "nfet_01v8", nm(NFET_W), nm(L), left, n_bottom)
-    pfet = primitives.mos(canvas, "pfet_01v8_hvt", nm(PFET_W), nm(L), left, p_top - nm(PFET_W),
-                          threshold_box=threshold)
+    pfet = primitives.mos(canvas, "pfet_01v8_hvt", nm(PFET_W), nm(L), left, p_top - nm(PFET_W))
     gate = nfet.gates[0]
     canvas.box("poly", db.Box(gate.left, gate.top, gate.right, pfet.gates[0].bottom))
 

@@ -35,7 +35,6 @@ def draw(canvas):
     li_preferred = nm(rules.space("li1").preferred)
     li_over = nm(rules.enclosure("li1", "licon1").one_way)
     diff_end = nm(rules.enclosure("diff", "licon1").one_way)
-    diff_side = nm(rules.enclosure("diff", "licon1").min)
     licon_space = nm(rules.space("licon1").min)
     poly_space = nm(rules.space("poly").min)
     poly_half = nm(rules.space("poly").preferred) // 2
@@ -51,7 +50,7 @@ def draw(canvas):
     half = mcon // 2 + mcon_met1
     bar = template.pin_width(canvas) // 2
     clear = nm(rules.width("met1").min) // 2 + nm(rules.space("met1").min)
-    edge = max(nm(rules.space("diff").preferred) // 2, nm(rules.enclosure("hvtp", "pdiff").min))
+    edge = template.diff_edge(canvas, "pfet_01v8_hvt")
     li_edge = li_preferred // 2
 
     def site(name):
@@ -73,9 +72,6 @@ def draw(canvas):
     widths[1] = max(primitives.least_widths(canvas, CONTACTS)[1],
                     a_first_left + cut + poly_across + poly_space - first_gate_right)
     widths[SUPPLY_B] = width - 2 * edge - 7 * nm(L) - sum(widths) + widths[SUPPLY_B]
-    step_clear = (widths[SUPPLY_B] - cut) // 2 - diff_side
-    if step_clear < nm(rules.separation("poly", "diff").min):
-        raise primitives.DrawError(f"{canvas.cell.name}: the devices do not fit in {SITES} sites")
 
     # ------------------------------------------------------------------
     # Devices
@@ -93,12 +89,11 @@ def draw(canvas):
     p_rows[SUPPLY_B] = p_rows[X_COLUMN] = (p_top - diff_end - 2 * cut - licon_space, p_top - diff_end)
     n_widths = [nm(FIRST_N_W)] * 6 + [nm(INVERTER_N_W)]
     p_widths = [nm(FIRST_P_W)] * 6 + [nm(INVERTER_P_W)]
-    threshold = db.Box(0, cell.split, width, height)
     nfet = primitives.mos(canvas, "nfet_01v8", n_widths, nm(L), edge, n_bottom, fingers=7,
                           contacts=CONTACTS, widths=widths, rows=n_rows)
     pfet = primitives.mos(canvas, "pfet_01v8_hvt", p_widths, nm(L), edge, p_top - nm(INVERTER_P_W),
                           fingers=7, contacts=CONTACTS, widths=widths, rows=p_rows,
-                          threshold_box=threshold, anchor="top")
+                          anchor="top")
     for lower, upper in zip(nfet.gates, pfet.gates):
         canvas.box("poly", db.Box(lower.left, lower.top, lower.right, upper.bottom))
     gates = nfet.gates
