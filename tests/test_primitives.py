@@ -3,7 +3,6 @@
 # ======================================================================
 
 import collections
-import pathlib
 
 import klayout.db as db
 import pytest
@@ -13,7 +12,6 @@ from chelvo.cells import frame
 from chelvo.primitives import Canvas, DrawError, cut_row, least_widths, mos, poly_contact, tap, via_stack
 
 RULES = rules.load()
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def nm(um):
