@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all gds mag lef verilog views signoff test unit clean
+.PHONY: all gds mag lef lib verilog views signoff test unit clean
 
 all: mag signoff
 
@@ -32,23 +32,28 @@ mag: gds
 lef: gds
 	$(PYTHON) -m chelvo.views.lef --gds build/gds --out build/lef
 
+lib: gds
+	$(PYTHON) -m chelvo.characterise --out build/lib
+
 verilog:
-	$(PYTHON) -m chelvo.views.verilog --out build/verilog
+	$(PYTHON) -m chelvo.views.verilog --out build/verilog --lib lib/chelvo_sc__tt_025C_1v80.lib
 
 # ----------------------------------------------------------------------
 # Committed views, refreshed from build/ when a change needs them
 # ----------------------------------------------------------------------
 
-views: lef verilog
-	mkdir -p lef verilog
+views: lef lib
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	$(MAKE) verilog
 	cp build/verilog/*.v verilog/
 
 # ----------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------
 
-signoff: lef verilog
+signoff: lef lib verilog
 	$(SIGNOFF) run signoff/chelvo.toml
 
 unit:
