@@ -12,7 +12,8 @@ its failing case, its severity, the fix that was made (or the reason why none
 was needed) and the test or run that covers it. Section 2 holds the first
 review and section 3 the second. Section 4 holds the findings of the first
 trial of the library as a user would make it, after the first landing, and
-section 5 those found while the first logic cells were drawn.
+section 5 those found while the first logic cells were drawn. Section 6 holds
+the findings of the first characterisation.
 
 Where a row has no cover yet, it names the later step that brings the test and
 the key of its row in ``signoff/pending``. The later steps are named by the
@@ -476,4 +477,90 @@ failing case is what a check or a drawing attempt showed.
      - The comparison bench ``compare_maj3_1`` comes with "Comparison with
        sky130_fd_sc_hd and the primitive test structures".
      - ``chelvo:spec:maj3_1_delay``, ``chelvo:spec:maj3_1_cap``
+
+6. Characterisation
+===================
+
+The findings below were met while ``chelvo.characterise`` was first run on
+``inv_1``, ``maj3_1`` and ``a21oi_1`` at the three corners, and its Liberty
+was judged by ``signoff run signoff/chelvo.toml``. The sweep figures come from
+``python3 -m chelvo.characterise.gmin`` on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending
+   * - CH-1
+     - The first decks ran the rising and the falling edge of each grid point
+       in one transient. ``arcs`` found the rising delay of ``a21oi_1`` from
+       A1 and A2 up to 4.9 % below its own (99.4 ps against 104.3 ps at tt,
+       10 ps and 2.47 fF). The pull-up node between the A pfets and the B1
+       pfet keeps part of its charge from the falling edge before, so the
+       rise that follows is faster than one from rest.
+     - medium
+     - Each edge is simulated from the operating point of the state before
+       it, in a transient of its own. The largest difference that ``arcs``
+       then reported was 1.0 % (a slew of ``inv_1`` at ff).
+     - ``arcs`` in ``signoff run``, and the hand-written deck of
+       ``benches/`` in ``tests/test_benches.py``
+     - none
+   * - CH-2
+     - The static power that the energy leaves out was read at the ends of
+       each window, where a 60 fF load was still within 1 % of its rail but
+       drew a few microamperes. ``inv_1``'s internal energies then moved by
+       up to 30 fJ with the simulator's time step and came out negative.
+     - medium
+     - The static current is read at time zero, the operating point before
+       the edge. The output must be within 0.2 % of its rail at the end of
+       the window, or the run fails, and the quiet time grows with the load
+       (2 ns, three ramps and 0.15 ns a femtofarad). A time step of 1 ps then
+       moved no energy by more than 1.5 % against the 20 ps used.
+     - ``tests/test_characterise.py`` (energy on a hand-built waveform, a
+       window that has not settled), ``benches/`` within 2 %
+     - none
+   * - CH-3
+     - The plan tries gmin from 1e-17 S upwards. At 1e-17 S the leakage of
+       ``a21oi_1`` with every input low at ff moved by 4.3 % when gmin was
+       divided by ten (10.3 % at 1e-16 S with A1 high), against the 1 %
+       that design review DR-7 requires. That state leaks 6.6 fW, and its
+       node between the two off nfets of the A stack is held only by
+       femtoampere currents, so 1e-17 S on each junction is not small.
+     - medium
+     - gmin is 1e-18 S, one decade below the plan's range. Every run then
+       converges at every corner, and the largest change at gmin/10 is
+       0.36 %. The operating points that ngspice reaches only through its
+       gmin or source stepping are counted, not refused, and the
+       characteriser prints their number (see CH-4). The characteriser
+       refuses any leakage figure that moves by 1 % or more.
+     - the characteriser's own check on every build; the fault
+       ``gmin_high`` (gmin 1e-16 S) in ``signoff run``
+     - none
+   * - CH-4
+     - At gmin 1e-18 S some operating points of ``maj3_1`` at ff and of the
+       leakage runs are found only after ngspice's direct Newton solution
+       fails, through gmin stepping, source stepping or its transient
+       operating point. A log check that refused every ``failed`` line
+       refused these converged runs.
+     - low
+     - The stepping notes and warnings, and the singular-matrix warning that
+       starts them, are counted as fallbacks. An error, an abort, a time step
+       too small, a missing printed value or a waveform that stops short
+       still fails the run.
+     - ``tests/test_characterise.py`` (sample logs of each kind)
+     - none
+   * - CH-5
+     - The first quiet time after a ramp (0.5 ns) was too short for the two
+       stages of ``maj3_1`` at ss, whose output was 3.6 mV from its rail at
+       the end of the window.
+     - low
+     - The quiet time starts at 2 ns, and every window is checked as in
+       CH-2.
+     - ``tests/test_characterise.py`` (a window that has not settled)
+     - none
 

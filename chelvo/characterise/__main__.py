@@ -3,6 +3,7 @@
 # ======================================================================
 
 import argparse
+import math
 import pathlib
 import subprocess
 import sys
@@ -51,8 +52,9 @@ def gmin_changes(base, lower):
         if key not in lower or [when for when, _ in lower[key]] != [when for when, _ in figures]:
             raise CharacteriseError(f"{key}: the gmin/10 run has other leakage states")
         for (when, value), (_, other) in zip(figures, lower[key]):
-            if value <= 0:
-                raise CharacteriseError(f"{key} {when}: leakage {value:.4g} W is not positive")
+            if not (math.isfinite(value) and math.isfinite(other) and value > 0 and other > 0):
+                raise CharacteriseError(f"{key} {when}: leakage {value:.4g} W and {other:.4g} W at gmin/10 "
+                                        "must both be positive")
             changes.append((abs(other - value) / value, key, when, value, other))
     if not changes:
         raise CharacteriseError("no leakage figure to compare")

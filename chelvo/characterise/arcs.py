@@ -101,6 +101,8 @@ def pick_slowest(results):
         raise ArcError("no side state to pick from")
     labels = list(results)
     shape = [len(row) for row in results[labels[0]]]
+    if not shape or len(set(shape)) != 1 or not shape[0]:
+        raise ArcError(f"side state {labels[0]} has an empty or ragged table")
     for label in labels:
         if [len(row) for row in results[label]] != shape:
             raise ArcError(f"side state {label} has a table of another shape")

@@ -3,7 +3,6 @@
 # ======================================================================
 
 import dataclasses
-import math
 import os
 import pathlib
 import re
@@ -20,10 +19,6 @@ OPTIONS = "noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16"
 SLEW_NS  = (0.01, 1.5)
 LOAD_FF  = (0.5, 60.0)
 POINTS   = 7
-
-# Threshold and slew points, share of the supply
-DELAY_LEVEL = 0.5
-SLEW_LEVELS = (0.2, 0.8)
 
 
 class SetupError(ValueError):
@@ -56,8 +51,11 @@ def _read(path):
 
 
 def load_corners(path=LIMITS):
+    entries = _read(path).get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SetupError(f"{path}: corners must be an array of tables ([[corner]])")
     corners = []
-    for entry in _read(path).get("corner", []):
+    for entry in entries:
         try:
             corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                             entry.get("res", "nom"), entry.get("cap", "nom"))
@@ -67,6 +65,8 @@ def load_corners(path=LIMITS):
             raise SetupError(f"{path}: corner {corner.name} has process '{corner.process}'")
         if corner.res not in ("nom", "high", "low") or corner.cap not in ("nom", "high", "low"):
             raise SetupError(f"{path}: corner {corner.name} has res '{corner.res}' and cap '{corner.cap}'")
+        if not corner.vdd > 0:
+            raise SetupError(f"{path}: corner {corner.name} has vdd {corner.vdd:g}")
         corners.append(corner)
     if not corners:
         raise SetupError(f"{path}: no [[corner]]")
@@ -158,11 +158,3 @@ def drive(cell_name):
 def loads_ff(cell_name):
     strength = drive(cell_name)
     return _geometric(LOAD_FF[0] * strength, LOAD_FF[1] * strength, POINTS)
-
-
-def middle(values):
-    return values[len(values) // 2]
-
-
-def is_close(a, b):
-    return math.isclose(a, b, rel_tol=1e-9, abs_tol=0.0)

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -42,9 +43,13 @@ def check_log(text, where):
     Returns the number of operating points that needed a fallback.
     """
     fallbacks = 0
+    after_failure = False
     for line in text.splitlines():
         if FALLBACKS.match(line.strip()):
-            fallbacks += line.strip() == "Note: Starting dynamic gmin stepping"
+            # A stepping method started after another one failed belongs to the same operating point
+            if line.strip().startswith("Note: Starting") and not after_failure:
+                fallbacks += 1
+            after_failure = line.strip().endswith("stepping failed")
             continue
         if FAILURES.search(line):
             raise RunError(f"{where}: ngspice says '{line.strip()}'")
@@ -69,10 +74,10 @@ def run_deck(folder, deck, name="run"):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, errors="replace")
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     except FileNotFoundError:
         raise RunError("ngspice is not on PATH") from None
-    log = result.stdout + result.stderr
+    log = result.stdout
     (folder / f"{name}.log").write_text(log, encoding="utf-8")
     if result.returncode != 0:
         raise RunError(f"{folder / name}.sp: ngspice exited with {result.returncode}")
@@ -86,9 +91,12 @@ def parse_prints(text, names, where):
         match = re.match(r"\s*([A-Za-z_][\w()]*)\s*=\s*(\S+)\s*$", line)
         if match and match.group(1) in names:
             try:
-                found[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
                 raise RunError(f"{where}: '{line.strip()}' is not a number") from None
+            if not math.isfinite(value):
+                raise RunError(f"{where}: '{line.strip()}' is not finite")
+            found[match.group(1)] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise RunError(f"{where}: no value printed for {', '.join(missing)}")

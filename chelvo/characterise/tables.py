@@ -30,10 +30,10 @@ class CellTables:
     corner: object
     slews: list             # ns
     loads: list             # fF
-    timing: dict            # (pin, output) -> {"sense", "cell_rise", "cell_fall", "rise_transition", "fall_transition"}
-    power: dict             # (pin, output) -> {"rise_power", "fall_power"}, pJ
-    capacitance: dict       # pin -> (rise pF, fall pF)
-    leakage: list           # (when, nW)
+    timing: dict            # (pin, output) -> {"sense", "cell_rise", "cell_fall", "rise_transition", "fall_transition"}, s
+    power: dict             # (pin, output) -> {"rise_power", "fall_power"}, J
+    capacitance: dict       # pin -> (rise F, fall F)
+    leakage: list           # (when, W)
 
 
 # ----------------------------------------------------------------------
@@ -100,8 +100,8 @@ def leakage_job(cell, netlist, corner, options, states, folder):
         leakage = []
         for index, (_, when) in enumerate(states):
             power = values[f"leak{index}"]
-            if power < 0:
-                raise run.RunError(f"{folder}: leakage {power:.4g} W with {when} is negative")
+            if not power > 0:
+                raise run.RunError(f"{folder}: leakage {power:.4g} W with {when} is not positive")
             leakage.append((when, power))
         return leakage
     job = Job(f"{cell.name} leakage at {corner.name} ({corners.gmin(options):g})", work)

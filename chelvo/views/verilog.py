@@ -253,6 +253,8 @@ def typical_delays(cell, liberty_group):
     if not cell.outputs:
         return None
     found = liberty.middle_delays(liberty_group, cell.name)
+    if not found:
+        raise liberty.LibertyError(f"{cell.name} has outputs but no timing arc in the Liberty")
     return {arc: (round(rise, 3), round(fall, 3)) for arc, (rise, fall) in found.items()}
 
 

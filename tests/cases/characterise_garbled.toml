@@ -1,0 +1,9 @@
+# ======================================================================
+# characterise_garbled.toml   Corner with an unterminated string
+# ======================================================================
+
+[[corner]]
+name    = "tt_025C_1v80"
+process = "tt
+vdd     = 1.80
+temp    = 25

@@ -35,7 +35,7 @@ The LEF abstracts carry antenna figures for OpenROAD's antenna check and repair.
 
 ## 2. Building and testing
 
-On a fresh machine with the tools of section 3, the library is built and signed off by
+On a fresh machine with the tools of section 4, the library is built and signed off by
 
     make
 
@@ -43,9 +43,38 @@ and the unit tests are run, followed by the same build, by
 
     make test
 
-Every generator writes under `build/` (`build/gds`, `build/mag`, `build/lef`, `build/verilog`). The Magic view of each cell, `build/mag/CELL.mag`, is written from its GDS by `flow/magic/write_mag.tcl` (`make mag`), which turns the GDS labels into ports in the order of the cell's schematic. A unit test extracts each GDS and its `.mag` with Magic and requires equal netlists. The committed views in `lef/` and `verilog/` are refreshed from there by `make views`, and the check `rebuilt` of `signoff` compares the two.
+Every generator writes under `build/` (`build/gds`, `build/mag`, `build/lef`, `build/lib`, `build/verilog`). The Magic view of each cell, `build/mag/CELL.mag`, is written from its GDS by `flow/magic/write_mag.tcl` (`make mag`), which turns the GDS labels into ports in the order of the cell's schematic. A unit test extracts each GDS and its `.mag` with Magic and requires equal netlists. The committed views in `lef/`, `lib/` and `verilog/` are refreshed from there by `make views`, and the check `rebuilt` of `signoff` compares the two.
 
-## 3. Tools
+## 3. Timing and power views
+
+The Liberty files are made by `python3 -m chelvo.characterise` (`make lib`). It runs `signoff extract` on every cell that has an output and simulates exactly those extracted netlists in ngspice, with the FET models of the kit's `libs.tech/combined` for the corner of each run. One library is written for each corner of the specification, as listed below.
+
+| Liberty file                           | Process | Supply | Temperature |
+|----------------------------------------|---------|--------|-------------|
+| `lib/chelvo_sc__tt_025C_1v80.lib`      | tt      | 1.80 V | 25 C        |
+| `lib/chelvo_sc__ss_100C_1v60.lib`      | ss      | 1.60 V | 100 C       |
+| `lib/chelvo_sc__ff_n40C_1v95.lib`      | ff      | 1.95 V | -40 C       |
+
+The tables are NLDM on the grid and with the definitions below.
+
+| Item             | Value                                                                  |
+|------------------|------------------------------------------------------------------------|
+| Input slew       | 7 points, 0.01 ns to 1.5 ns, geometric; a straight ramp, 20 % to 80 %   |
+| Load             | 7 points, 0.5 fF to 60 fF times the drive strength, geometric           |
+| Delay            | 50 % of the supply on input and output                                 |
+| Slew             | 20 % to 80 %, slew derate 1.0                                          |
+| Side states      | every state of the other inputs that sensitises the arc; each table entry is the greatest over them |
+| Pin capacitance  | charge from the input source over one edge divided by the supply, greatest over the side states, at the middle grid point |
+| Leakage          | every input state at DC, with its `when`, and their mean as the cell's figure |
+| Internal power   | energy from VPWR and VPB over the edge, less the static power before it and, on a rising output, the load's CV2 |
+
+Every edge is simulated from the operating point of the state before it, and the output must lie within 0.2 % of the supply of its final rail at the end of the window, or the run fails. Each arc and side state of a cell at a corner is one ngspice process on one thread, with its own run folder under `build/characterise`. As many processes run at once as the machine has cores, and a progress line is printed as each one ends. An ngspice error, an abort, a missing result or an output that did not settle stops the characterisation with no Liberty written.
+
+gmin is set once, in `[spice] options` of `signoff/chelvo.toml`, and both the characteriser and `signoff` read it there. Its value is 1e-18 S. At 1e-17 S the leakage of `a21oi_1` with every input low at ff moves by 4.3 % when gmin is divided by ten, which the characteriser refuses. It refuses any leakage figure that moves by 1 % or more, and prints the largest change. `python3 -m chelvo.characterise.gmin` runs every leakage state over a sweep of gmin.
+
+The Verilog models carry `specify` delays, which `chelvo.views.verilog` reads from the committed typical Liberty, `lib/chelvo_sc__tt_025C_1v80.lib`, at the middle index of slew and load, rounded to 1 ps.
+
+## 4. Tools
 
 The project needs the following tools on the PATH, with the SKY130 process kit (`sky130A`) under `$PDK_ROOT`.
 
@@ -53,11 +82,11 @@ The project needs the following tools on the PATH, with the SKY130 process kit (
 |----------------------------|------------------------------------------------------|
 | `signoff`                  | sign-off of the library: DRC, LVS, LEF, abutment and the rest |
 | Magic, Netgen, KLayout     | run by `signoff` for extraction, LVS and DRC; Magic also writes the `.mag` views |
-| ngspice                    | run by `signoff` for the logic check                  |
+| ngspice                    | the characteriser, and `signoff`'s logic and arcs checks |
 | Icarus Verilog             | unit tests of the Verilog models                      |
 | Python 3.11                | generators and tests, with the packages of `requirements.txt` |
 
-## 4. Sign-off
+## 5. Sign-off
 
 `make` ends with `signoff run signoff/chelvo.toml`. Only a last line of `SIGNOFF PASS` means that the library is signed off. A last line of `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, with its reason. That file is the one list of what is not met yet, and no release is made while it holds a row. The locked specification lies in `signoff/chelvo.limits.toml` and `signoff/primitives.limits.toml`, which are kept equal to the project's lock.
 
