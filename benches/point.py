@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from chelvo.characterise import liberty     # noqa: E402
+from chelvo.characterise import liberty, run     # noqa: E402
 
 CELL      = "chelvo_sc__a21oi_1"
 DECK      = ROOT / "benches" / "a21oi_1_point.sp"
@@ -138,35 +138,12 @@ def printed_names():
 
 
 def parse(output, where="ngspice output"):
-    """Values of the deck's 'name = number' lines.
-
-    meas prints its own line before print repeats it with more digits, so
-    the last line of a name is the one kept.
-    """
-    names = printed_names()
-    errors = [line.strip() for line in output.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
-    values = {}
-    for line in output.splitlines():
-        match = re.match(r"\s*([a-z]\w*)\s*=\s*(\S+)\s*$", line)
-        if not match or match.group(1) not in names:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{where}: '{line.strip()}' is not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{where}: '{line.strip()}' is not finite")
-        values[match.group(1)] = value
-
-    missing = [name for name in names if name not in values]
-    if missing:
-        said = f" (ngspice says '{errors[0]}')" if errors else ""
-        raise BenchError(f"{where}: no value printed for {', '.join(missing)}{said}")
-    if errors:
-        raise BenchError(f"{where}: ngspice says '{errors[0]}'")
-    if not re.search(r"^ngspice-\S+ done\s*$", output, re.MULTILINE):
-        raise BenchError(f"{where}: ngspice stopped before the end of the deck")
-    return values
+    """Values of the deck's 'name = number' lines, after the log check of the characteriser's runs."""
+    try:
+        run.check_log(output, where)
+        return run.parse_prints(output, printed_names(), where)
+    except run.RunError as error:
+        raise BenchError(str(error)) from None
 
 
 def hand_figures(values):
