@@ -381,6 +381,7 @@ def test_signoff_corners():
     ("characterise_garbled.toml", "characterise_garbled.toml"),
     ("characterise_no_vdd.toml",  "corner tt_025C_1v80 lacks or garbles 'vdd'"),
     ("characterise_process.toml", "process 'typical'"),
+    ("characterise_zero_vdd.toml", "has vdd 0"),
 ])
 def test_damaged_corners(name, message):
     with pytest.raises(SetupError, match=message):
@@ -584,6 +585,15 @@ def test_typical_delays_to_1ps(written):
 
 def test_typical_delays_of_cell_without_output(written):
     assert verilog.typical_delays(library.cell("chelvo_sc__fill_1"), liberty.read(written)) is None
+
+
+def test_typical_delays_of_cell_without_arcs():
+    text = case("characterise_small.lib").read_text()
+    start = text.index("            timing () {")
+    end = text.index("        }\n    }\n}")
+    group = liberty.parse(text[:start] + text[end:], "no arcs")
+    with pytest.raises(LibertyError, match="no timing arc"):
+        verilog.typical_delays(library.cell(INV), group)
 
 
 def test_typical_delays_of_cell_not_in_liberty(written):
