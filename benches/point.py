@@ -6,17 +6,14 @@ import argparse
 import math
 import os
 import pathlib
-import re
-import subprocess
 import sys
-import tomllib
 
 # Run by hand from any folder, so the repository goes on the path first
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from chelvo.characterise import liberty, run     # noqa: E402
+from chelvo.characterise import corners, decks, liberty, run     # noqa: E402
 
 CELL      = "chelvo_sc__a21oi_1"
 DECK      = ROOT / "benches" / "a21oi_1_point.sp"
@@ -45,12 +42,6 @@ TABLES = {
 }
 UNITS = {"delay": "ns", "slew": "ns", "energy": "pJ"}
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 
 class BenchError(RuntimeError):
@@ -62,27 +53,20 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------
 
 def check_ports(netlist):
-    netlist = pathlib.Path(netlist)
-    if not netlist.is_file():
-        raise BenchError(f"{netlist}: no extracted netlist")
-    text = netlist.read_text(encoding="ascii", errors="replace")
-    text = re.sub(r"\n\+", " ", text)
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == CELL:
-            if fields[2:] != PORTS:
-                raise BenchError(f"{netlist}: ports {' '.join(fields[2:])}, the deck expects {' '.join(PORTS)}")
-            return
-    raise BenchError(f"{netlist}: no .subckt {CELL}")
+    try:
+        ports = decks.subckt_ports(netlist, CELL)
+    except decks.DeckError as error:
+        raise BenchError(str(error)) from None
+    if ports != PORTS:
+        raise BenchError(f"{netlist}: ports {' '.join(ports)}, the deck expects {' '.join(PORTS)}")
 
 
 def check_options(text):
     """Refuse a deck whose simulator options have fallen behind the sign-off configuration."""
     try:
-        with open(CONFIG, "rb") as stream:
-            options = tomllib.load(stream)["spice"]["options"].strip()
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{CONFIG}: no readable [spice] options ({error})") from None
+        options = corners.spice_options(CONFIG)
+    except corners.SetupError as error:
+        raise BenchError(str(error)) from None
     if f".option {options}" not in text.splitlines():
         raise BenchError(f"{DECK}: no line '.option {options}' as {CONFIG.name} asks")
 
@@ -107,22 +91,10 @@ def deck_text(netlist, pdk_root=None):
 
 def run_deck(netlist, folder=WORK, pdk_root=None):
     """Run the deck in its own folder on one thread and return ngspice's output."""
-    text = deck_text(netlist, pdk_root)
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT, encoding="ascii")
-    (folder / "run.sp").write_text(text, encoding="ascii")
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, errors="replace")
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    output = result.stdout + result.stderr
-    (folder / "run.out").write_text(output, encoding="utf-8")
-    if result.returncode != 0:
-        raise BenchError(f"{folder / 'run.sp'}: ngspice exited with {result.returncode}")
+        output, _ = run.run_deck(folder, deck_text(netlist, pdk_root))
+    except run.RunError as error:
+        raise BenchError(str(error)) from None
     return output
 
 
