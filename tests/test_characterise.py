@@ -8,9 +8,8 @@ import re
 
 import pytest
 
-import chelvo.characterise.__main__ as command
 from chelvo import library
-from chelvo.characterise import arcs, corners, decks, liberty, measure, run, tables
+from chelvo.characterise import arcs, corners, decks, liberty, measure, run, steps, tables
 from chelvo.characterise.arcs import ArcError
 from chelvo.characterise.corners import SetupError
 from chelvo.characterise.liberty import LibertyError
@@ -468,16 +467,16 @@ def leakage(first, second):
 
 @pytest.mark.parametrize("base, lower", [(100.0, 100.99), (100.0, 99.01), (100.99, 100.0)])
 def test_gmin_change_below_share(base, lower):
-    changes = command.gmin_changes(leakage(5.0, base), leakage(5.0, lower))
-    change, key, when, value, other = command.check_gmin(changes)
+    changes = steps.gmin_changes(leakage(5.0, base), leakage(5.0, lower))
+    change, key, when, value, other = steps.check_gmin(changes)
     assert (key, when, value, other) == (KEY, "A", base, lower)
     assert change == pytest.approx(abs(lower - base) / base)
 
 
 @pytest.mark.parametrize("base, lower", [(100.0, 101.0), (100.0, 99.0), (100.0, 101.5), (100.0, 98.5)])
 def test_gmin_change_at_share(base, lower):
-    with pytest.raises(command.CharacteriseError, match="1 leakage figures move by 1% or more"):
-        command.check_gmin(command.gmin_changes(leakage(5.0, base), leakage(5.0, lower)))
+    with pytest.raises(steps.CharacteriseError, match="1 leakage figures move by 1% or more"):
+        steps.check_gmin(steps.gmin_changes(leakage(5.0, base), leakage(5.0, lower)))
 
 
 @pytest.mark.parametrize("lower", [
@@ -486,20 +485,20 @@ def test_gmin_change_at_share(base, lower):
     {(INV, "ss_100C_1v60"): [("!A", 5.0), ("A", 5.0)]},
 ])
 def test_gmin_runs_disagree(lower):
-    with pytest.raises(command.CharacteriseError, match="other leakage states"):
-        command.gmin_changes(leakage(5.0, 5.0), lower)
+    with pytest.raises(steps.CharacteriseError, match="other leakage states"):
+        steps.gmin_changes(leakage(5.0, 5.0), lower)
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-12])
 def test_gmin_leakage_not_positive(value):
-    with pytest.raises(command.CharacteriseError, match="must both be positive"):
-        command.gmin_changes(leakage(5.0, value), leakage(5.0, 5.0))
+    with pytest.raises(steps.CharacteriseError, match="must both be positive"):
+        steps.gmin_changes(leakage(5.0, value), leakage(5.0, 5.0))
 
 
 @pytest.mark.parametrize("base, lower", [(math.nan, 5.0), (5.0, math.nan)])
 def test_gmin_nan_leakage_is_refused(base, lower):
-    with pytest.raises(command.CharacteriseError):
-        command.check_gmin(command.gmin_changes(leakage(5.0, base), leakage(5.0, lower)))
+    with pytest.raises(steps.CharacteriseError):
+        steps.check_gmin(steps.gmin_changes(leakage(5.0, base), leakage(5.0, lower)))
 
 
 # ----------------------------------------------------------------------

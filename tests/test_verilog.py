@@ -12,8 +12,8 @@ import pytest
 
 from chelvo import library
 from chelvo.library import VGND, VNB, VPB, VPWR, Cell, Pin
+from chelvo.logic import ExpressionError, evaluate, parse
 from chelvo.views import verilog
-from chelvo.views.verilog import ExpressionError, parse
 
 SUPPLIES = (VGND, VNB, VPB, VPWR)
 
@@ -79,7 +79,7 @@ def test_evaluate_matches_python(function):
     tree = parse(function, "ABC")
     for bits in itertools.product((0, 1), repeat=3):
         values = dict(zip("ABC", bits))
-        assert verilog.evaluate(tree, values) == reference(function, values)
+        assert evaluate(tree, values) == reference(function, values)
 
 
 @pytest.mark.parametrize("function, message", [

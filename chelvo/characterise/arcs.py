@@ -5,7 +5,7 @@
 import dataclasses
 import itertools
 
-from chelvo.views import verilog
+from chelvo import logic
 
 
 class ArcError(ValueError):
@@ -39,11 +39,11 @@ class Arc:
 # ----------------------------------------------------------------------
 
 def function_table(cell, output):
-    tree = verilog.parse(cell.functions[output], cell.inputs, f"{cell.name}: function {output}")
+    tree = logic.parse(cell.functions[output], cell.inputs, f"{cell.name}: function {output}")
     table = {}
     for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
         values = dict(zip(cell.inputs, levels))
-        table[levels] = verilog.evaluate(tree, values)
+        table[levels] = logic.evaluate(tree, values)
     return table
 
 

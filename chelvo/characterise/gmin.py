@@ -8,7 +8,7 @@ import sys
 
 from chelvo import library
 from chelvo.characterise import arcs, corners, run, tables
-from chelvo.characterise.__main__ import ROOT, CharacteriseError, extract, gmin_changes
+from chelvo.characterise.steps import ROOT, CharacteriseError, extract, gmin_changes
 
 VALUES = (1e-19, 1e-18, 1e-17, 1e-16, 1e-15, 1e-14, 1e-13, 1e-12)
 
