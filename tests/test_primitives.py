@@ -427,16 +427,42 @@ def test_built_cell(built, name):
     assert outline.is_box()
 
 
+def li1_rail_gaps(drawn, sites):
+    """Rails whose li1 is not one piece across the cell. signoff's lef judges the met1 rails."""
+    width = nm(sites * RULES.row.site_width)
+    half = nm(RULES.row.li1_rail_width) // 2
+    gaps = []
+    for rail, y in (("VGND", 0), ("VPWR", nm(RULES.row.height))):
+        band = db.Region(db.Box(0, y - half, width, y + half))
+        if not (band - drawn.region("li1")).is_empty():
+            gaps.append(rail)
+    return gaps
+
+
 @pytest.mark.parametrize("name", sorted(library.CELLS))
-def test_rails_are_whole(name):
-    drawn = cells.draw(name, RULES)
-    width = nm(library.cell(name).sites * RULES.row.site_width)
-    height = nm(RULES.row.height)
-    for layer, half in (("met1", nm(RULES.row.rail_width) // 2), ("li1", nm(RULES.row.li1_rail_width) // 2)):
-        for rail, y in (("VGND", 0), ("VPWR", height)):
-            band = db.Box(0, y - half, width, y + half)
-            inside = drawn.region(layer).merged() & db.Region(band)
-            assert (inside ^ db.Region(band)).is_empty(), f"{name}: the {rail} rail on {layer} is not one piece across the cell"
+def test_li1_rails_are_whole(name):
+    assert li1_rail_gaps(cells.draw(name, RULES), library.cell(name).sites) == []
+
+
+RAIL_HALF = nm(RULES.row.li1_rail_width) // 2
+HEIGHT = nm(RULES.row.height)
+TWO_SITES = 2 * nm(RULES.row.site_width)
+
+
+@pytest.mark.parametrize("vgnd, vpwr, gaps", [
+    ([(0, TWO_SITES)], [(0, TWO_SITES)], []),
+    ([(0, TWO_SITES - 5)], [(0, TWO_SITES)], ["VGND"]),
+    ([(0, TWO_SITES)], [(5, TWO_SITES)], ["VPWR"]),
+    ([(0, 475), (480, TWO_SITES)], [(0, TWO_SITES)], ["VGND"]),
+    ([(0, 480), (480, TWO_SITES)], [(0, 480), (480, TWO_SITES)], []),
+    ([], [], ["VGND", "VPWR"]),
+])
+def test_li1_rail_gap_just_past_whole(vgnd, vpwr, gaps):
+    probe = canvas()
+    for pieces, y in ((vgnd, 0), (vpwr, HEIGHT)):
+        for left, right in pieces:
+            probe.box("li1", db.Box(left, y - RAIL_HALF, right, y + RAIL_HALF))
+    assert li1_rail_gaps(probe, 2) == gaps
 
 
 @pytest.mark.parametrize("name", sorted(library.CELLS))

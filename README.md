@@ -94,4 +94,6 @@ The project needs the following tools on the PATH, with the SKY130 process kit (
 
 `make` ends with `signoff run signoff/chelvo.toml`. Only a last line of `SIGNOFF PASS` means that the library is signed off. A last line of `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, with its reason. That file is the one list of what is not met yet, and no release is made while it holds a row. The locked specification lies in `signoff/chelvo.limits.toml` and `signoff/primitives.limits.toml`, which are kept equal to the project's lock.
 
-Where `signoff` itself cannot judge a part of the design, the row's reason starts with `tool:`, says what was seen, and names the project's own check that stands in. The rails are one such part. `signoff`'s `lvs` passes a rail cut into two pieces when each piece carries the rail's label, so a unit test requires both rails of every cell to be one piece across the cell, and the fault `split_rail` plants such a cut in a copy of the project to show that the test refuses it.
+Where `signoff` itself cannot judge a part of the design, the row's reason starts with `tool:`, says what was seen, and names the project's own check that stands in. No such row is open at present.
+
+The met1 rails are judged by `signoff`'s `lef` check. The fault `split_rail` cuts the VGND rail of every cell wider than one site in two labelled pieces, in a copy of the project, and `lef` refuses it with "no USE GROUND pin has a rail across the whole width". The li1 rail under each met1 rail is a rule of the row template, and a unit test requires it to be one piece across every cell.
