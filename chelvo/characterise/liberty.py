@@ -3,6 +3,7 @@
 # ======================================================================
 
 import dataclasses
+import math
 import pathlib
 import re
 
@@ -10,6 +11,12 @@ from chelvo import library
 
 GENERATOR = "chelvo.characterise"
 DELAY_TEMPLATE = "delay_7x7"
+
+# Entries are written to 7 significant digits
+READ_BACK = 5e-7
+
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
 POWER_TEMPLATE = "energy_7x7"
 MAX_SLEW_NS = 1.5
 
@@ -185,14 +192,14 @@ def _cell(tables, area):
                       f"                related_pin : \"{pin}\";",
                       f"                timing_sense : {timing['sense']};",
                       "                timing_type : combinational;"]
-            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            for name in TIMING_TABLES:
                 lines += _table(name, DELAY_TEMPLATE, slews, loads, timing[name], 1e9, 16)
             lines.append("            }")
         for pin, _ in arcs:
             power = tables.power[pin, output]
             lines += ["            internal_power () {",
                       f"                related_pin : \"{pin}\";"]
-            for name in ("rise_power", "fall_power"):
+            for name in POWER_TABLES:
                 lines += _table(name, POWER_TEMPLATE, slews, loads, power[name], 1e12, 16)
             lines.append("            }")
         lines.append("        }")
@@ -355,3 +362,121 @@ def middle_delays(liberty_group, cell_name):
                 figures.append(rows[len(rows) // 2][len(rows[0]) // 2])
             delays[related, pin.args[0]] = tuple(figures)
     return delays
+
+
+# ----------------------------------------------------------------------
+# Read-back of a written file
+# ----------------------------------------------------------------------
+
+def _numbers(group, name):
+    if name not in group.attributes:
+        raise LibertyError(f"{group.kind}: no {name}")
+    try:
+        return [float(field) for args in group.attributes[name] for text in args for field in text.split(",")]
+    except ValueError:
+        raise LibertyError(f"{group.kind}: {name} is not numbers") from None
+
+
+def _scalar(group, name):
+    if name not in group.attributes:
+        raise LibertyError(f"{group.kind} ({', '.join(group.args)}): no {name}")
+    try:
+        return float(group.attributes[name])
+    except ValueError:
+        raise LibertyError(f"{group.kind} ({', '.join(group.args)}): {name} is not a number") from None
+
+
+def _by_related_pin(groups, where):
+    found = {}
+    for group in groups:
+        related = group.attributes.get("related_pin")
+        if not related or related in found:
+            raise LibertyError(f"{where}: a {group.kind} group with no related_pin or a repeated one")
+        found[related] = group
+    return found
+
+
+def differences(library_group, cell_tables):
+    """Every entry of a Liberty read back that differs from the tables it was written from."""
+    found = []
+
+    def compare(where, read, measured):
+        if not math.isclose(read, measured, rel_tol=READ_BACK, abs_tol=0.0):
+            found.append(f"{where}: {read:.7g} read back, {measured:.7g} measured")
+
+    def compare_table(where, group, slews, loads, measured, scale):
+        for axis, values in (("index_1", slews), ("index_2", loads)):
+            read = _numbers(group, axis)
+            if len(read) != len(values):
+                found.append(f"{where} {axis}: {len(read)} values read back, {len(values)} measured")
+                continue
+            for index, (first, second) in enumerate(zip(read, values)):
+                compare(f"{where} {axis}[{index}]", first, second)
+        rows = table_values(group)
+        if [len(row) for row in rows] != [len(row) for row in measured]:
+            found.append(f"{where}: a {len(rows)}-row table read back where {len(measured)} rows were measured")
+            return
+        for row, (read_row, measured_row) in enumerate(zip(rows, measured)):
+            for column, (read, value) in enumerate(zip(read_row, measured_row)):
+                compare(f"{where} [{row}][{column}]", read, value * scale)
+
+    for tables in cell_tables:
+        cell = tables.cell
+        group = library_group.one("cell", cell.name)
+        slews = tables.slews
+        loads = [load * 1e-3 for load in tables.loads]
+
+        # Leakage
+        compare(f"{cell.name} cell_leakage_power", _scalar(group, "cell_leakage_power"),
+                sum(power for _, power in tables.leakage) / len(tables.leakage) * 1e9)
+        states = {}
+        for leakage in group.find("leakage_power"):
+            states[leakage.attributes.get("when")] = _scalar(leakage, "value")
+        if sorted(states) != sorted(when for when, _ in tables.leakage):
+            found.append(f"{cell.name}: leakage states {sorted(states)} read back, "
+                         f"{sorted(when for when, _ in tables.leakage)} measured")
+        for when, power in tables.leakage:
+            if when in states:
+                compare(f"{cell.name} leakage_power ({when})", states[when], power * 1e9)
+
+        # Input capacitance
+        for name, (rise, fall) in tables.capacitance.items():
+            pin = group.one("pin", name)
+            compare(f"{cell.name}/{name} rise_capacitance", _scalar(pin, "rise_capacitance"), rise * 1e12)
+            compare(f"{cell.name}/{name} fall_capacitance", _scalar(pin, "fall_capacitance"), fall * 1e12)
+            compare(f"{cell.name}/{name} capacitance", _scalar(pin, "capacitance"), 0.5 * (rise + fall) * 1e12)
+
+        # Arcs
+        for output in cell.outputs:
+            pin = group.one("pin", output)
+            where = f"{cell.name}/{output}"
+            timing = _by_related_pin(pin.find("timing"), where)
+            power = _by_related_pin(pin.find("internal_power"), where)
+            measured = sorted(related for related, to in tables.timing if to == output)
+            for kind, read in (("timing", timing), ("internal_power", power)):
+                if sorted(read) != measured:
+                    found.append(f"{where}: {kind} groups of {sorted(read)} read back, arcs of {measured} measured")
+            for related in measured:
+                arc = f"{cell.name} {related} to {output}"
+                if related in timing:
+                    sense = timing[related].attributes.get("timing_sense")
+                    if sense != tables.timing[related, output]["sense"]:
+                        found.append(f"{arc}: timing_sense {sense} read back, "
+                                     f"{tables.timing[related, output]['sense']} measured")
+                    for name in TIMING_TABLES:
+                        compare_table(f"{arc} {name}", timing[related].one(name), slews, loads,
+                                      tables.timing[related, output][name], 1e9)
+                if related in power:
+                    for name in POWER_TABLES:
+                        compare_table(f"{arc} {name}", power[related].one(name), slews, loads,
+                                      tables.power[related, output][name], 1e12)
+    return found
+
+
+def check_written(path, cell_tables):
+    """Read a written Liberty back and refuse it unless every entry equals its measured value."""
+    found = differences(read(path), cell_tables)
+    if found:
+        shown = "\n".join(found[:10]) + (f"\n... and {len(found) - 10} more" if len(found) > 10 else "")
+        raise LibertyError(f"{path}: {len(found)} entries read back differ from the measured values:\n{shown}")
+    return path

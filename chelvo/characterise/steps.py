@@ -137,5 +137,14 @@ def characterise(cell_names, corner_list, options, out, work, netlists, workers=
     for corner, cell_tables in by_corner.values():
         path = pathlib.Path(out) / f"{liberty.library_name(corner)}.lib"
         written.append(liberty.write_liberty(path, corner, cell_tables, areas))
+
+    # Read back
+    try:
+        for path, (_, cell_tables) in zip(written, by_corner.values()):
+            liberty.check_written(path, cell_tables)
+    except liberty.LibertyError:
+        for path in written:
+            path.unlink(missing_ok=True)
+        raise
     fallbacks = sum(job.fallbacks for job in jobs)
     return written, worst, len(jobs), fallbacks

@@ -70,7 +70,7 @@ The tables are NLDM on the grid and with the definitions below.
 
 An internal `fall_power` entry can be negative, because the rising input pushes charge back into VPWR through the gate capacitance of the pfets. Only the sum of the rise and fall entries is an energy per cycle.
 
-Every edge is simulated from the operating point of the state before it, and the output must lie within 0.2 % of the supply of its final rail at the end of the window, or the run fails. Each arc and side state of a cell at a corner is one ngspice process on one thread, with its own run folder under `build/characterise`. As many processes run at once as the machine has cores, and a progress line is printed as each one ends. An ngspice error, an abort, a missing result or an output that did not settle stops the characterisation with no Liberty written.
+Every edge is simulated from the operating point of the state before it, and the output must lie within 0.2 % of the supply of its final rail at the end of the window, or the run fails. Each arc and side state of a cell at a corner is one ngspice process on one thread, with its own run folder under `build/characterise`. As many processes run at once as the machine has cores, and a progress line is printed as each one ends. An ngspice error, an abort, a missing result or an output that did not settle stops the characterisation with no Liberty written. Every Liberty file is then read back, and the characteriser deletes what it wrote and stops unless each table entry, index, pin capacitance and leakage figure equals its measured value to the seven digits written. The fault `energy_entry` writes one energy entry of `maj3_1` at ff 1.3 times its measured value, and the read-back must refuse it.
 
 gmin is set once, in `[spice] options` of `signoff/chelvo.toml`, and both the characteriser and `signoff` read it there. Its value is 1e-18 S. At 1e-17 S the leakage of `a21oi_1` with every input low at ff moves by 4.3 % when gmin is divided by ten, which the characteriser refuses. It refuses any leakage figure that moves by 1 % or more, and prints the largest change. `python3 -m chelvo.characterise.gmin` runs every leakage state over a sweep of gmin.
 
