@@ -93,7 +93,7 @@ def test_energy_entry_times_one_point_three(written, measured):
         liberty.check_written(written, measured)
 
 
-@pytest.mark.parametrize("share, flagged", [(4e-7, False), (6e-7, True), (-6e-7, True)])
+@pytest.mark.parametrize("share, flagged", [(4.8e-7, False), (5.2e-7, True), (-5.2e-7, True)])
 def test_entry_just_past_rounding(written, measured, share, flagged):
     row = power_row(written.read_text(), MAJ3, "B", "rise_power", 2)
     fields = row.split(", ")
