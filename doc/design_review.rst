@@ -6,18 +6,24 @@ Design review
 ========
 
 The architecture of Chelvo went through one design review before any design
-work began, and its design points for the cells of order 3 and its two macros
-went through a second one when they were added. Every finding is listed with
-its failing case, its severity, the fix that was made (or the reason why none
-was needed) and the test or run that covers it. Section 2 holds the first
-review and section 3 the second. Section 4 holds the findings of the first
-trial of the library as a user would make it, after the first landing, and
-section 5 those found while the first logic cells were drawn. Section 6 holds
-the findings of the first characterisation.
+work began. Its design points for the cells of order 3 and its two macros went
+through a second one when they were added, and its mapping basis and platform
+folder a third. Every finding is listed with its failing case, its severity,
+the fix that was made (or the reason why none was needed) and the test or run
+that covers it. Sections 2, 3 and 7 hold the three reviews. Sections 4 and 8
+hold the findings of two trials of the library as a user would make it,
+section 5 those found while the first logic cells were drawn, and section 6
+those of the first characterisation.
 
 Where a row has no cover yet, it names the later step that brings the test and
 the key of its row in ``signoff/pending``. The later steps are named by the
 titles of their issues, or by their pending rows where no issue is filed yet.
+
+Every figure names the run that made it. The figures of sections 2, 3 and 7
+come from the reviewers' hand calculations and small runs, which were made
+outside the project and are recorded in the design review of the
+architecture. No command or commit of this project made them. Runs of this
+project are named by their command, the commit they ran on and their date.
 
 2. Findings
 ===========
@@ -110,12 +116,13 @@ below.
        committed folders. ``[[rebuilt]]`` pairs each committed folder with its
        built one. The Verilog writer reads its delays from the committed
        ``lib/``.
-     - The LEF and Verilog makers write under ``build/lef`` and
-       ``build/verilog``, and ``[[rebuilt]]`` in ``signoff/chelvo.toml`` pairs
-       the committed ``lef/`` and ``verilog/`` with them in ``signoff run``.
-       The Liberty pair and the delays read from ``lib/`` come with
-       "Characteriser, Liberty at three corners and Verilog delays".
-     - ``plan:characteriser``
+     - ``rebuilt`` in ``signoff run signoff/chelvo.toml``, whose three
+       ``[[rebuilt]]`` entries pair ``lef/``, ``lib/`` and ``verilog/`` with
+       ``build/lef``, ``build/lib`` and ``build/verilog``. The Verilog writer
+       reads its delays from ``lib/chelvo_sc__tt_025C_1v80.lib``, and
+       ``make verilog`` names that file. ``rebuilt`` passed 14 of 14 items in
+       ``make test`` at commit cad1751 on 2026-12-20.
+     - none
    * - DR-6
      - The locked finger rows compared four fingers of 1.0 um with one device
        of 4.0 um. The models are binned by width, so the ratio ran from 0.87 to
@@ -140,10 +147,13 @@ below.
      - Both configurations set gmin in ``[spice] options`` to the lowest value
        that converges at every corner. The characteriser and the benches read
        it from there.
-     - Not yet covered. A test that every leakage figure moves by less than
-       1 % when gmin is divided by ten comes with "Characteriser, Liberty at
-       three corners and Verilog delays".
-     - ``plan:characteriser``
+     - gmin is 1e-18 S in ``[spice] options`` of ``signoff/chelvo.toml``
+       (CH-3), and the characteriser and ``signoff``'s ``arcs`` read it there.
+       On every build the characteriser runs each leakage state again at
+       gmin/10 and refuses a figure that moves by 1 % or more. The fault
+       ``gmin_high`` (gmin 1e-16 S) must make it refuse, in ``faults`` of
+       ``signoff run``.
+     - none
    * - DR-8
      - The technology LEF of ``sky130_fd_sc_hs`` has no ``nwell`` or
        ``pwell`` layer, so OpenROAD drops the VPB and VNB pins of a kit-style
@@ -163,13 +173,14 @@ below.
      - The budget has a line for the fault replays (50 min in all). Decks
        include only the FET files, and ``.spiceinit`` sets one thread. Faults
        on the schematic side replay netgen on the clean extraction.
-     - In part. CI runs at every landing, and its time is to be recorded in
-       the datasheet against the budget. The FET-only decks and the one-thread
-       ``.spiceinit`` come with "Characteriser, Liberty at three corners and
-       Verilog delays", and the last of the seven fault replays with "LVS
-       study: own netgen setup, device-level block LVS and the audit of five
-       faults, with decap_4".
-     - ``plan:characteriser``, ``plan:lvs_study``
+     - In part. The characteriser's decks include only the FET, resistor and
+       capacitor parameter files and the global and FET model files of
+       ``libs.tech/combined``, and each run folder holds a ``.spiceinit``
+       with ``set num_threads=1`` (``chelvo/characterise/decks.py`` and
+       ``run.py``). CI runs at every landing, and each closing note gives its
+       time. The datasheet that records it, and the fault replays of the LVS
+       study, are not written yet.
+     - ``plan:comparison``, ``plan:lvs_study``
    * - DR-10
      - With every width of the kit's ``inv_1`` scaled by one factor, the 0.85
        delay stretch needs 1.4 times the widths, which breaks the binding
@@ -287,7 +298,7 @@ are given in the table below. None of these parts is built yet.
      - Not yet covered. ``logic`` for ``conb_1`` and the start-up row come
        with the cells of order 3.
      - ``chelvo:goals:chelvo_sc__conb_1.area_um2``,
-       ``plan:spec:conb_1_startup``
+       ``chelvo:spec:conb_1_startup_hi``, ``chelvo:spec:conb_1_startup_lo``
 
 4. First user trial
 ===================
@@ -311,17 +322,18 @@ OpenROAD outside the project. The findings are given in the table below.
      - ``joined = ["VGND", "VPWR"]`` told ``lvs`` to take each rail in
        labelled pieces as joined by the level above. Every cell has one
        continuous rail, so the key could only hide a broken rail. A probe
-       with the VGND rail of ``inv_1`` cut in two showed that ``lvs`` passes
-       the cut when both pieces carry a VGND label, with or without the key,
-       and fails it when one piece is unlabelled, with or without the key.
+       with the VGND rail of ``inv_1`` cut in two (``signoff run
+       signoff/chelvo.toml --only lvs`` on a copy of the project, on
+       2026-12-20, in the work that landed as commit 5560558) showed that
+       ``lvs`` passes the cut when both pieces carry a VGND label, with or
+       without the key, and fails it when one piece is unlabelled, with or
+       without the key.
      - medium
-     - The key is removed. Because ``lvs`` cannot see a rail cut into
-       labelled pieces, an own test requires both rails of every cell to be
-       one piece across the cell on met1 and on li1.
-     - ``test_rails_are_whole`` in ``tests/test_primitives.py``, and the
-       fault ``split_rail`` in ``signoff run``, which plants the cut in a copy
-       and must fail that test.
-     - ``tool:lvs:rail_pieces``
+     - The key is removed. The cut rail was then held by an own test of both
+       rails on met1 and li1 and a ``tool:`` row, until UT-4 showed that
+       ``signoff``'s ``lef`` check refuses it.
+     - Superseded by UT-4.
+     - none
    * - UT-2
      - The Y pin of ``inv_1`` covered all seven met1 tracks between the
        rails, so no met1 wire could cross the cell. The detailed router
@@ -333,8 +345,10 @@ OpenROAD outside the project. The findings are given in the table below.
        ``python -m chelvo build`` prints the free tracks of each cell.
      - ``test_pins_span_two_or_three_tracks`` and
        ``test_inverter_leaves_five_tracks`` in ``tests/test_primitives.py``.
-       A probe outside the project (60 instances of ``inv_1`` in chains and
-       fan-outs, OpenROAD with router seed 42 on 2 threads) routed in one
+       A probe outside the project on 2026-12-20, with the LEFs of commit
+       5560558 against those of commit 37582cd (60 instances of ``inv_1`` in
+       chains and fan-outs, OpenROAD with router seed 42 on 2 threads; its
+       scripts are not in the project), routed in one
        detailed-route pass with no violation, where the former LEF on the
        same netlist needed four passes (6, 4, 3 and 0 violations), every
        short across a Y pin. The router's passes on the project's own block
@@ -352,17 +366,22 @@ OpenROAD outside the project. The findings are given in the table below.
        diffusion are refused.
      - The antenna test of ``tests/test_lef.py`` compares ``inv_1`` with a
        hand calculation from its drawn sizes, and ``rebuilt`` compares the
-       committed LEFs with those just built. OpenROAD read 0.2775 um2 on A
-       and 0.52725 um2 on Y from the committed LEF, and ``check_antennas``
-       found no violation in the probe of UT-2.
+       committed LEFs with those just built. In the probe of UT-2, outside
+       the project, OpenROAD read 0.2775 um2 on A and 0.52725 um2 on Y from
+       the LEF of commit 5560558, and ``check_antennas`` found no violation.
      - none
 
 5. Drawing the first logic cells
 ================================
 
 The findings below were met while ``maj3_1``, ``a21oi_1``, ``fill_1`` and
-their Magic views were drawn and judged by ``signoff run signoff/chelvo.toml``. Each
-failing case is what a check or a drawing attempt showed.
+their Magic views were drawn and judged by ``signoff run signoff/chelvo.toml``.
+Each failing case is what a check or a drawing attempt showed. The markers come
+from ``drc`` and ``abutment`` in ``signoff run signoff/chelvo.toml`` on the
+working copies before commits 4eedd86 (``a21oi_1``, ``fill_1``) and 5a3b12b
+(``maj3_1``) on 2026-12-20, and the lengths from the generator's own
+arithmetic on the rule table in the same work. Those working copies are not
+kept.
 
 .. list-table::
    :header-rows: 1
@@ -472,8 +491,9 @@ failing case is what a check or a drawing attempt showed.
        extractions of this cell and of ``sky130_fd_sc_hd__maj3_1`` at tt with
        100 ps edges and 10 fF gave a worst delay of 353 ps against 392 ps and
        a mean input charge about 1.20 times the kit's, with A alone at about
-       1.46 times because its link runs beside Z. This run was outside the
-       project and is not repeated in CI.
+       1.46 times because its link runs beside Z. This run was made outside
+       the project on 2026-12-20, on Magic extractions of the layout of
+       commit 5a3b12b, and is not repeated in CI.
      - The comparison bench ``compare_maj3_1`` comes with "Comparison with
        sky130_fd_sc_hd and the primitive test structures".
      - ``chelvo:spec:maj3_1_delay``, ``chelvo:spec:maj3_1_cap``
@@ -483,8 +503,13 @@ failing case is what a check or a drawing attempt showed.
 
 The findings below were met while ``chelvo.characterise`` was first run on
 ``inv_1``, ``maj3_1`` and ``a21oi_1`` at the three corners, and its Liberty
-was judged by ``signoff run signoff/chelvo.toml``. The sweep figures come from
-``python3 -m chelvo.characterise.gmin`` on 2026-12-20.
+was judged by ``signoff run signoff/chelvo.toml``. The sweep figures of CH-3
+come from ``python3 -m chelvo.characterise.gmin`` at commit 398d0e9 on
+2026-12-20, which gave the figures of the first sweep again. The other figures
+come from runs of ``python3 -m chelvo.characterise`` and of ``signoff run
+signoff/chelvo.toml`` on the working copies before commit 7a24332 on the same
+day. Those working copies are not kept, so these runs cannot be repeated on a
+commit.
 
 .. list-table::
    :header-rows: 1
@@ -506,7 +531,8 @@ was judged by ``signoff run signoff/chelvo.toml``. The sweep figures come from
      - medium
      - Each edge is simulated from the operating point of the state before
        it, in a transient of its own. The largest difference that ``arcs``
-       then reported was 1.0 % (a slew of ``inv_1`` at ff).
+       then reported was 1.0 % (a slew of ``inv_1`` at ff), in ``signoff
+       run signoff/chelvo.toml`` at commit 7a24332.
      - ``arcs`` in ``signoff run``, and the hand-written deck of
        ``benches/`` in ``tests/test_benches.py``
      - none
@@ -563,4 +589,114 @@ was judged by ``signoff run signoff/chelvo.toml``. The sweep figures come from
        CH-2.
      - ``tests/test_characterise.py`` (a window that has not settled)
      - none
+
+7. Mapping basis and platform folder
+====================================
+
+The findings of the review of the mapping basis (``nand2_1`` and ``nor2_1``)
+and of the platform folder for OpenROAD-flow-scripts are given in the table
+below. DR-23 was found by a measurement of the kit's netgen flow on small rows
+of kit cells and DR-24 by a trial build, both outside the project. None of
+these parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending
+   * - DR-18
+     - Neither macro holds a register, so ``signoff``'s ``crossings`` check
+       stops with "no clock of the SDC reaches a register" and the macro's
+       run ends in SIGNOFF FAIL, while ``clocks`` reports N/A for the same
+       design.
+     - high
+     - Each macro carries a pending row whose reason starts with ``tool:``.
+       A project test that the final netlist holds no sequential cell stands
+       in.
+     - Not yet covered. The ``tool:`` rows of the macros' ``crossings`` and
+       the project test on each final netlist come with the macros.
+     - ``plan:macro:no_sequential``
+   * - DR-19
+     - With the kit's ``sky130A.lyt`` and no ``GDS_LAYER_MAP``,
+       ``def2stream.py`` wrote met1 on 3/0, via on 4/0 and met2 on 5/0 with
+       no error, so every routed net would be open in the GDS.
+     - high
+     - The platform's ``config.mk`` sets ``GDS_LAYER_MAP`` to the kit's
+       ``sky130A.map`` (68/20, 68/44 and 69/20 in the same run).
+     - Not yet covered. A unit test that streams a one-wire DEF and checks
+       the three layer numbers comes with the platform folder.
+     - ``plan:platform``
+   * - DR-20
+     - ``signoff``'s timing applies 5 % late derates and its own RC corner.
+       Against a 2.00 ns ngspice path, a Liberty 14 % fast gives 1.81 ns in
+       STA and passes the 10 % bound, while one 5.5 % slow gives 2.22 ns and
+       fails, so the bench passed the worse Liberty.
+     - medium
+     - The bench compares with an arrival from a project OpenSTA session on
+       ``signoff``'s SPEF of that corner with no derate, and takes its wires
+       from the same SPEF.
+     - Not yet covered. The worst-path bench of each macro, with a case of a
+       scaled Liberty in its tests, comes with the macros.
+     - ``plan:macro:incrementer_16_worst_path``,
+       ``plan:macro:priority_16_worst_path``
+   * - DR-21
+     - The budget still counted 12 cells and 29 arc pairs. Scaled to 14
+       cells and 33 pairs, the library alone took 54 minutes, which left no
+       room for the macros' sign-off.
+     - medium
+     - The budget scales from the time measured at the characteriser's
+       landing and lists every macro line (52 minutes in all). Past 55
+       minutes the slowest step is made faster before more is added.
+     - The CI time of each landing on 2 cores, given in its closing note.
+       The landing of the characteriser took 181 s for ``bash .ci/run`` on a
+       clean clone of commit 8844584 pinned to 2 cores with ``taskset``, on
+       2026-12-20.
+     - none
+   * - DR-22
+     - ``variables.mk`` keeps a ``PLATFORM_DIR`` that is already set, so a
+       macro ``config.mk`` that set it would build the ``sky130hd``
+       comparison on the Chelvo platform too, and every ratio would read
+       1.00.
+     - low
+     - ``PLATFORM_DIR`` is given on the make command line of the Chelvo
+       build only. The SDC's driving cell comes from an include for each
+       platform. The comparison report names the platform folder each build
+       read.
+     - Not yet covered. The comparison report comes with the macros.
+     - ``plan:macro:comparison``
+   * - DR-23
+     - Magic writes no instance of a cell without devices, so the extracted
+       netlists of a row with two taps and of one with one tap were equal
+       byte for byte, and an audit that counted masters in the two netlists
+       could never see a missing tap.
+     - high
+     - The audit takes the count of every master without devices from the
+       GDS hierarchy, and the count of the others from the extracted
+       netlist.
+     - Not yet covered. An audit case with one tap removed from the
+       layout's GDS, which must fail, comes with "LVS study: own netgen
+       setup, device-level block LVS and the audit of five faults, with
+       decap_4".
+     - ``plan:lvs_study:tap_count``
+   * - DR-24
+     - OpenROAD-flow-scripts on a platform folder of the library as it was
+       (no buffer, no tie) stopped in floorplan, placement, resizing and
+       clock tree synthesis (RSZ-0022, RSZ-0110), the last although the block
+       holds no register. It also dropped a row when the core origin was off
+       the row grid (IFP-0028). With eight workaround variables and hooks, a
+       150-cell block reached GDS with 0 DRC markers and 0 routing violations
+       in 39 s on 3 threads.
+     - medium
+     - The platform comes after the cells of order 3 and names ``buf_2`` for
+       buffering and clock tree synthesis and ``conb_1`` for ties. It writes
+       one merged cell LEF, and designs start their core on whole rows and
+       sites. No workaround hook is written into the platform.
+     - Not yet covered. The platform's unit test of its variables and each
+       macro build come with the platform folder and the macros.
+     - ``plan:platform``
 
