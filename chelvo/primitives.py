@@ -170,7 +170,7 @@ class Device:
 
 
 def mos(canvas, kind, w, l, x, y, fingers=1, contacts=None, threshold_box=None,
-        widths=None, rows=None, anchor="bottom"):
+        widths=None, rows=None, anchor="bottom", across=()):
     """Fingered nfet_01v8 or pfet_01v8_hvt with shared diffusion, lower left at (x, y).
 
     w is one width or one for each finger, and narrower fingers sit on the
@@ -178,9 +178,11 @@ def mos(canvas, kind, w, l, x, y, fingers=1, contacts=None, threshold_box=None,
     of their shared column, which must be contacted and long enough to keep
     the poly to diffusion spacing from the narrower gate. widths gives each
     column its own length, at least the rule table's least. rows limits the
-    cut row of a column to (bottom, top). The threshold layer covers the
-    diffusion's enclosure and threshold_box, which should adjoin the device
-    (a cell's band of pfets).
+    cut row of a column to (bottom, top). The li1 of a column listed in
+    across takes its licon enclosure on both sides of the column rather than
+    past the ends of the cut row, so that it ends level with the cuts. The
+    threshold layer covers the diffusion's enclosure and threshold_box, which
+    should adjoin the device (a cell's band of pfets).
     """
     rules = canvas.rules
     device = rules.device(kind)
@@ -232,7 +234,8 @@ def mos(canvas, kind, w, l, x, y, fingers=1, contacts=None, threshold_box=None,
             if not column_cuts:
                 raise DrawError(f"{canvas.cell.name}: {kind} column {k} holds no licon1")
             reach = bounds(column_cuts)
-            columns.append(canvas.box("li1", db.Box(reach.left, reach.bottom - over, reach.right, reach.top + over)))
+            li1 = reach.enlarged(over, 0) if k in across else reach.enlarged(0, over)
+            columns.append(canvas.box("li1", li1))
             cuts.append(column_cuts)
         else:
             inner = left + width // 2
