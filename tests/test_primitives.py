@@ -513,3 +513,7 @@ def test_pins_span_two_or_three_tracks(name):
 
 def test_inverter_leaves_five_tracks():
     assert frame.free_tracks(cells.draw("chelvo_sc__inv_1", RULES)) == [1, 2, 5, 6, 7]
+
+
+def test_a21oi_leaves_tracks_five_to_seven():
+    assert set(frame.free_tracks(cells.draw("chelvo_sc__a21oi_1", RULES))) >= {5, 6, 7}

@@ -21,11 +21,11 @@ The cells of this release are listed in the table below. Transistor sizes are st
 |---------------------|------------|-------|----------------------------------------------|------------------|
 | `chelvo_sc__inv_1`  | Y = !A     | 3     | nfet_01v8 0.65/0.15, pfet_01v8_hvt 1.20/0.15 | 5 (1, 2, 5, 6, 7) |
 | `chelvo_sc__maj3_1` | X = AB + AC + BC | 8 | nfet_01v8 0.42/0.15 (6) and 0.65/0.15, pfet_01v8_hvt 0.55/0.15 (6) and 1.00/0.15 | 5 (1, 2, 5, 6, 7) |
-| `chelvo_sc__a21oi_1` | Y = !((A1 & A2) \| B1) | 4 | nfet_01v8 0.65/0.15 (3), pfet_01v8_hvt 1.10/0.15 (3) | 1 (5) |
+| `chelvo_sc__a21oi_1` | Y = !((A1 & A2) \| B1) | 4 | nfet_01v8 0.65/0.15 (3), pfet_01v8_hvt 1.10/0.15 (3) | 3 (5, 6, 7) |
 | `chelvo_sc__tap_1`  | well ties  | 1     | none                                         | 7                |
 | `chelvo_sc__fill_1` | row filler | 1     | none                                         | 7                |
 
-`chelvo_sc__a21oi_1` fits four sites only with the rule table's least licon-to-gate spacing in its pull-up, one licon in each of its three gate contacts, and its internal pull-up node joined in met1 over tracks 6 and 7 (written as an obstruction in its LEF). That costs routing room, so only track 5 crosses it.
+`chelvo_sc__a21oi_1` fits four sites only with the rule table's least licon-to-gate spacing in its pull-up and one licon in each of its three gate contacts. Its internal pull-up node P lies on the columns either side of the VPWR column and is joined in li1 below that column, so the cell has no met1 but its rails and pins. Y climbs between the A1 and B1 contacts and crosses over B1's stack to the pull-up drain at the right-hand edge. The right-hand side of the cell therefore holds, from the bottom, the VGND column, B1's two mcons, Y's crossing, the P join and the licons of the VPWR column. This chain fits with 10 nm to spare, and only because every li1 space in it is 0.17 um, the right-hand VGND column and the VPWR column space their two licons at 0.17 um, and the li1 of the VPWR column takes its licon enclosure across the column. The pull-down sits as low as its poly allows, which leaves its Y column 0.17 um of li1 space above the VGND rail. Y reaches tracks 1 and 2, A1 tracks 2 and 3, A2 tracks 3 and 4, and B1 tracks 2 to 4, which leaves tracks 5 to 7 free.
 
 `chelvo_sc__maj3_1` is a first stage of three series pairs (A and B, B and C, C and A) in each network, driving Z = !X, and an inverter. Its internal node Z runs as a U of li1 (up the left edge, over the pull-down and under the pull-up), so every input wire lies inside it and nothing crosses in li1. The two B gates and the two C gates are joined by poly bridges with one contact each, and A's two end gates by an li1 link. The first-stage devices are too narrow for two licons a column, so six columns and five gate contacts hold one licon each, as the build prints.
 
