@@ -38,9 +38,9 @@ module chelvo_sc__maj3_1 (
     assign X = (A & B) | (A & C) | (B & C);
 
     specify
-        (A => X) = (0.217, 0.372);
+        (A => X) = (0.218, 0.373);
         (B => X) = (0.207, 0.365);
-        (C => X) = (0.210, 0.331);
+        (C => X) = (0.210, 0.332);
     endspecify
 
 endmodule

@@ -214,9 +214,15 @@ def draw(canvas):
     primitives.via_stack(canvas, "li1", "met1", x_stack)
     stacks["X"] = x_stack
 
-    # Pins
+    # Pins. Two mcons one above the other need 0.53 um of li1, and the band
+    # between Z's lower arm and A's link leaves B and C 0.33 um, so their
+    # mcons lie side by side. Each of their pins is one rectangle over its
+    # site's bar and the whole pair, which leaves no short step for a router
+    # to flag.
     for name, box in stacks.items():
-        template.pin_around(canvas, name, PINS[name], box)
+        bar = template.pin_around(canvas, name, PINS[name], box)
+        if box.left < bar.left or box.right > bar.right:
+            canvas.box("met1", db.Box(min(bar.left, box.left), bar.bottom, max(bar.right, box.right), bar.top))
 
     template.merge_gaps(canvas, "npc", nm(rules.space("npc").min))
     return canvas

@@ -27,7 +27,7 @@ The cells of this release are listed in the table below. Transistor sizes are st
 
 `chelvo_sc__a21oi_1` fits four sites only with the rule table's least licon-to-gate spacing in its pull-up and one licon in each of its three gate contacts. Its internal pull-up node P lies on the columns either side of the VPWR column and is joined in li1 below that column, so the cell has no met1 but its rails and pins. Y climbs between the A1 and B1 contacts and crosses over B1's stack to the pull-up drain at the right-hand edge. The right-hand side of the cell therefore holds, from the bottom, the VGND column, B1's two mcons, Y's crossing, the P join and the licons of the VPWR column. This chain fits with 10 nm to spare, and only because every li1 space in it is 0.17 um, the right-hand VGND column and the VPWR column space their two licons at 0.17 um, and the li1 of the VPWR column takes its licon enclosure across the column. The pull-down sits as low as its poly allows, which leaves its Y column 0.17 um of li1 space above the VGND rail. Y reaches tracks 1 and 2, A1 tracks 2 and 3, A2 tracks 3 and 4, and B1 tracks 2 to 4, which leaves tracks 5 to 7 free.
 
-`chelvo_sc__maj3_1` is a first stage of three series pairs (A and B, B and C, C and A) in each network, driving Z = !X, and an inverter. Its internal node Z runs as a U of li1 (up the left edge, over the pull-down and under the pull-up), so every input wire lies inside it and nothing crosses in li1. The two B gates and the two C gates are joined by poly bridges with one contact each, and A's two end gates by an li1 link. The first-stage devices are too narrow for two licons a column, so six columns and five gate contacts hold one licon each, as the build prints.
+`chelvo_sc__maj3_1` is a first stage of three series pairs (A and B, B and C, C and A) in each network, driving Z = !X, and an inverter. Its internal node Z runs as a U of li1 (up the left edge, over the pull-down and under the pull-up), so every input wire lies inside it and nothing crosses in li1. The two B gates and the two C gates are joined by poly bridges with one contact each, and A's two end gates by an li1 link. The first-stage devices are too narrow for two licons a column, so six columns and five gate contacts hold one licon each, as the build prints. The B and C contacts sit between Z's lower arm and A's link, which leave them 0.33 um of li1 where two mcons one above the other need 0.53 um. Their two mcons therefore lie side by side, and each of these two pins is drawn as one rectangle over the pair and the site's tracks 3 and 4 (0.59 um wide), not as a bar with a tee.
 
 The primitives in `chelvo/primitives.py` draw fingered MOS devices with shared diffusion, taps, via stacks and poly contacts. They take every number from the rule table, use its preferred spacings wherever the row has room, and draw at least two cuts wherever two fit. A primitive that can fit only one cut records it as a fallback, and `python3 -m chelvo build` prints every fallback.
 
