@@ -9,7 +9,7 @@ import pytest
 
 from chelvo import cells, library, rules
 from chelvo.cells import frame
-from chelvo.primitives import Canvas, DrawError, cut_row, least_widths, mos, poly_contact, tap, via_stack
+from chelvo.primitives import Canvas, DrawError, bounds, cut_row, least_widths, mos, poly_contact, tap, via_stack
 
 RULES = rules.load()
 
@@ -197,6 +197,20 @@ def test_cut_row_limited_to_part_of_column():
     assert min(cut.bottom for cut in device.cuts[0]) >= rows[0][0]
     assert max(cut.top for cut in device.cuts[0]) == top
     assert len(device.cuts[1]) == 3
+
+
+LI1_OVER = nm(RULES.enclosure("li1", "licon1").one_way)             # 80
+
+
+@pytest.mark.parametrize("across", [(), (0,), (1,), (0, 1)])
+def test_li1_enclosure_across_the_column(across):
+    device = mos(canvas(), "nfet_01v8", 650, L, 0, 0, across=across)
+    for k, (column, cuts) in enumerate(zip(device.columns, device.cuts)):
+        reach = bounds(cuts)
+        if k in across:
+            assert column == reach.enlarged(LI1_OVER, 0)
+        else:
+            assert column == reach.enlarged(0, LI1_OVER)
 
 
 SEPARATION = nm(RULES.separation("poly", "diff").min)                # 75
@@ -535,6 +549,30 @@ def test_pins_span_two_or_three_tracks(name):
     for pin, box in signal_pins(drawn, cell).items():
         assert len(frame.reached_tracks(drawn, box)) >= 2, f"{name}/{pin} reaches fewer than two tracks"
         assert len(frame.blocked_tracks(drawn, box)) <= 3, f"{name}/{pin} blocks more than three tracks"
+
+
+def pins_with_stubs(canvas, cell):
+    """Signal pins whose met1 is not one rectangle."""
+    shapes = list(canvas.region("met1").merged().each())
+    labels = db.Texts(canvas.cell.begin_shapes_rec(canvas.index("met1_label")))
+    return sorted(text.string for text in labels.each()
+                  if text.string in cell.inputs + cell.outputs
+                  and not any(shape.inside(text.position()) and shape.is_box() for shape in shapes))
+
+
+@pytest.mark.parametrize("name", sorted(library.CELLS))
+def test_pins_are_rectangles(name):
+    assert pins_with_stubs(cells.draw(name, RULES), library.cell(name)) == []
+
+
+@pytest.mark.parametrize("stub, found", [(0, []), (50, ["A"])])
+def test_pin_with_a_stub(stub, found):
+    probe = canvas()
+    probe.box("met1", db.Box(0, 1000, 260, 1800))
+    if stub:
+        probe.box("met1", db.Box(260, 1200, 260 + stub, 1500))
+    probe.text("met1_label", "A", 130, 1400)
+    assert pins_with_stubs(probe, library.cell("chelvo_sc__inv_1")) == found
 
 
 def test_inverter_leaves_five_tracks():
