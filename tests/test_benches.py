@@ -36,6 +36,13 @@ def netlist(built, tmp_path_factory):
     return path
 
 
+@pytest.fixture
+def models(tmp_path):
+    # Only the folder is checked before the run, so an empty one will do
+    (tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "continuous").mkdir(parents=True)
+    return tmp_path / "pdk"
+
+
 @pytest.fixture(scope="module")
 def hand(netlist, tmp_path_factory):
     folder = tmp_path_factory.mktemp("bench_run")
@@ -71,6 +78,89 @@ def test_doubled_entry_fails(hand, figure):
     reference[figure] *= 2
     with pytest.raises(point.BenchError, match=f"outside 2%: {figure} "):
         point.check(point.compare(hand, reference))
+
+
+UNITY = {"delay": 1.0, "slew": 1.0, "energy": 1.0}
+
+
+@pytest.mark.parametrize("figure", sorted(point.TABLES))
+@pytest.mark.parametrize("value", [1.021, 0.979])
+def test_just_past_tolerance_fails(figure, value):
+    rows = point.compare(dict(UNITY, **{figure: value}), UNITY)
+    with pytest.raises(point.BenchError, match=f"outside 2%: {figure} {value:g} against 1 "):
+        point.check(rows)
+
+
+@pytest.mark.parametrize("figure", sorted(point.TABLES))
+@pytest.mark.parametrize("value", [1.019, 0.981])
+def test_just_inside_tolerance_passes(figure, value):
+    point.check(point.compare(dict(UNITY, **{figure: value}), UNITY))
+
+
+# ======================================================================
+# Hand figures from the printout
+# ======================================================================
+
+def printout(**changed):
+    values = {}
+    for state in point.SIDE_STATES:
+        values[f"b1_delay_{state}"] = 0.25e-9
+        values[f"b1_slew_{state}"] = 0.2e-9
+        values[f"b1_end_{state}"] = 1.8
+    values.update(a1_energy=3e-15, a1_end=1.8)
+    values.update(changed)
+    return values
+
+
+@pytest.mark.parametrize("figure", ["delay", "slew"])
+@pytest.mark.parametrize("spread", [(0.3, 0.1, 0.2), (0.2, 0.3, 0.1), (0.1, 0.2, 0.3)],
+                         ids=["greatest_first", "greatest_between", "greatest_last"])
+def test_slowest_side_state_is_taken(figure, spread):
+    given = {f"b1_{figure}_{state}": value * 1e-9 for state, value in zip(point.SIDE_STATES, spread)}
+    figures = point.hand_figures(printout(**given))
+    assert figures[figure] == pytest.approx(0.3, rel=1e-12)
+
+
+# The bench allows 1 % of 1.8 V (18 mV) at the end of every run
+@pytest.mark.parametrize("name", ["b1_end_00", "b1_end_01", "b1_end_10", "a1_end"])
+@pytest.mark.parametrize("value", [1.7811, 1.8189, 1.7])
+def test_unsettled_run_fails(name, value):
+    with pytest.raises(point.BenchError, match=f"{name}: Y ends at {value:.4g} V, not settled"):
+        point.hand_figures(printout(**{name: value}))
+
+
+@pytest.mark.parametrize("name", ["b1_end_00", "b1_end_01", "b1_end_10", "a1_end"])
+@pytest.mark.parametrize("value", [1.7829, 1.8171])
+def test_run_settled_just_inside(name, value):
+    assert point.hand_figures(printout(**{name: value}))["energy"] == pytest.approx(3e-3)
+
+
+# ======================================================================
+# Deck
+# ======================================================================
+
+def test_deck_is_filled_in(models):
+    text = point.deck_text(CASES / "bench_ports.spice", models)
+    assert "@PDK_ROOT@" not in text and "@NETLIST@" not in text
+    assert f".include {models}/sky130A/libs.tech/combined/continuous/models_fet.spice" in text.splitlines()
+    assert ".option gmin=1e-18" in text.splitlines()
+
+
+@pytest.mark.parametrize("line", [".option gmin=1e-17", "*.option gmin=1e-18", ""])
+def test_deck_with_other_options_fails(models, tmp_path, monkeypatch, line):
+    deck = tmp_path / "a21oi_1_point.sp"
+    deck.write_text(point.DECK.read_text().replace(".option gmin=1e-18\n", line + "\n"))
+    monkeypatch.setattr(point, "DECK", deck)
+    with pytest.raises(point.BenchError, match="no line '.option gmin=1e-18' as chelvo.toml asks"):
+        point.deck_text(CASES / "bench_ports.spice", models)
+
+
+def test_deck_behind_configuration_fails(models, tmp_path, monkeypatch):
+    config = tmp_path / "chelvo.toml"
+    config.write_text(point.CONFIG.read_text().replace('options = "gmin=1e-18"', 'options = "gmin=1e-17"'))
+    monkeypatch.setattr(point, "CONFIG", config)
+    with pytest.raises(point.BenchError, match="no line '.option gmin=1e-17' as chelvo.toml asks"):
+        point.deck_text(CASES / "bench_ports.spice", models)
 
 
 # ======================================================================
