@@ -628,9 +628,9 @@ STATIC_PB  = -2e-12         # A, VPB source
 NEGATIVE   = arcs.State((), "negative")
 
 
-def grid_data(pin_edge, supply_peak, miss=0.0):
-    """Waveforms of an inverter edge, the output missing its final level by miss at 1 ns."""
-    output = OUT_FALL[:6] + [miss, miss]
+def grid_data(pin_edge, supply_peak, miss=0.0, lead=0.0):
+    """Waveforms of an inverter edge, the output off its first level by lead and its last by miss."""
+    output = [VDD - lead] * 3 + OUT_FALL[3:6] + [miss, miss]
     pin, sign = PIN_RISE, -1.0
     if pin_edge == "fall":
         pin, output, sign = [VDD - value for value in PIN_RISE], [VDD - value for value in output], 1.0
@@ -655,15 +655,33 @@ def test_grid_point_figures(pin_edge, out_edge, supply_peak, load_energy):
     assert figures["charge"] == pytest.approx(0.5 * 0.1e-9 * PIN_PEAK, rel=1e-9)
 
 
+# The output must lie within 0.2 % of 1.8 V (3.6 mV) at both ends of the window
 @pytest.mark.parametrize("pin_edge", ["rise", "fall"])
-def test_grid_point_not_settled(pin_edge):
-    data = grid_data(pin_edge, 100e-6, miss=0.01)
-    with pytest.raises(MeasureError, match="not within 0.2%"):
+@pytest.mark.parametrize("miss", [0.01, 0.0037])
+def test_grid_point_not_settled(pin_edge, miss):
+    data = grid_data(pin_edge, 100e-6, miss=miss)
+    with pytest.raises(MeasureError, match="V at 1e-09 s, not within 0.2%"):
         tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
 
 
 @pytest.mark.parametrize("pin_edge", ["rise", "fall"])
-def test_grid_point_settles_just_inside(pin_edge):
-    data = grid_data(pin_edge, 100e-6, miss=0.003)
+@pytest.mark.parametrize("miss", [0.003, 0.0035])
+def test_grid_point_settles_just_inside(pin_edge, miss):
+    data = grid_data(pin_edge, 100e-6, miss=miss)
     figures = tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
     assert figures["delay"] == pytest.approx(0.1e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("pin_edge", ["rise", "fall"])
+@pytest.mark.parametrize("lead", [0.01, 0.0037])
+def test_grid_point_not_settled_at_start(pin_edge, lead):
+    data = grid_data(pin_edge, 100e-6, lead=lead)
+    with pytest.raises(MeasureError, match="V at 1e-10 s, not within 0.2%"):
+        tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
+
+
+@pytest.mark.parametrize("pin_edge", ["rise", "fall"])
+def test_grid_point_settled_at_start_just_inside(pin_edge):
+    data = grid_data(pin_edge, 100e-6, lead=0.0035)
+    figures = tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
+    assert figures["slew"] == pytest.approx(0.06e-9, rel=1e-9)
