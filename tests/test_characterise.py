@@ -342,7 +342,7 @@ def test_printed_value_garbled():
 
 
 def test_printed_nan_is_refused():
-    with pytest.raises(RunError):
+    with pytest.raises(RunError, match="nan: 'leak0 = nan' is not finite"):
         run.parse_prints("leak0 = nan\n", ["leak0"], "nan")
 
 
@@ -393,7 +393,7 @@ def test_missing_corner_file():
 
 
 def test_corner_table_is_refused():
-    with pytest.raises(SetupError):
+    with pytest.raises(SetupError, match=re.escape("corners must be an array of tables ([[corner]])")):
         corners.load_corners(case("characterise_corner_table.toml"))
 
 
@@ -497,7 +497,8 @@ def test_gmin_leakage_not_positive(value):
 
 @pytest.mark.parametrize("base, lower", [(math.nan, 5.0), (5.0, math.nan)])
 def test_gmin_nan_leakage_is_refused(base, lower):
-    with pytest.raises(steps.CharacteriseError):
+    with pytest.raises(steps.CharacteriseError, match=f"A: leakage {base:.4g} W and {lower:.4g} W at gmin/10 "
+                                                      "must both be positive"):
         steps.check_gmin(steps.gmin_changes(leakage(5.0, base), leakage(5.0, lower)))
 
 
