@@ -479,6 +479,36 @@ def test_gmin_change_at_share(base, lower):
         steps.check_gmin(steps.gmin_changes(leakage(5.0, base), leakage(5.0, lower)))
 
 
+@pytest.mark.parametrize("base, lower, worst", [
+    ([("!A", 100.0), ("A", 5.0)], [("!A", 100.5), ("A", 5.01)], "!A"),
+    ([("!A", 5.0), ("A", 100.0)], [("!A", 5.01), ("A", 100.5)], "A"),
+], ids=["moving_first", "moving_second"])
+def test_gmin_worst_change_is_returned(base, lower, worst):
+    change, key, when, _, _ = steps.check_gmin(steps.gmin_changes({KEY: base}, {KEY: lower}))
+    assert (key, when) == (KEY, worst)
+    assert change == pytest.approx(0.005)
+
+
+def test_gmin_worst_change_over_cells():
+    other = (INV, "ff_n40C_1v95")
+    base = {KEY: [("!A", 5.0), ("A", 100.0)], other: [("!A", 100.0), ("A", 5.0)]}
+    lower = {KEY: [("!A", 5.01), ("A", 100.3)], other: [("!A", 100.8), ("A", 5.02)]}
+    change, key, when, _, _ = steps.check_gmin(steps.gmin_changes(base, lower))
+    assert (key, when, change) == (other, "!A", pytest.approx(0.008))
+
+
+@pytest.mark.parametrize("base, lower", [
+    ([("!A", 100.0), ("A", 5.0)], [("!A", 103.0), ("A", 5.075)]),
+    ([("!A", 5.0), ("A", 100.0)], [("!A", 5.075), ("A", 103.0)]),
+], ids=["largest_first", "largest_second"])
+def test_gmin_changes_listed_largest_first(base, lower):
+    with pytest.raises(steps.CharacteriseError) as error:
+        steps.check_gmin(steps.gmin_changes({KEY: base}, {KEY: lower}))
+    lines = str(error.value).splitlines()
+    assert lines[0].startswith("2 leakage figures move by 1% or more")
+    assert [line.rsplit("(", 1)[1] for line in lines[1:]] == ["3.00%)", "1.50%)"]
+
+
 @pytest.mark.parametrize("lower", [
     {KEY: [("!A", 5.0)]},
     {KEY: [("A", 5.0), ("!A", 5.0)]},
