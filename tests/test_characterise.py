@@ -536,9 +536,9 @@ def test_gmin_nan_leakage_is_refused(base, lower):
 # Liberty
 # ----------------------------------------------------------------------
 
-# Middle delays in ns. The fall delay lies on a rounding boundary.
-MIDDLE_RISE = 0.12345
-MIDDLE_FALL = 0.1235
+# Middle delays in ns, one that rounds up to 1 ps and one that rounds down
+MIDDLE_RISE = 0.1237
+MIDDLE_FALL = 0.1232
 
 
 def table(middle, scale):
@@ -609,8 +609,7 @@ def test_missing_liberty():
 
 def test_typical_delays_to_1ps(written):
     (rise, fall), = verilog.typical_delays(library.cell(INV), liberty.read(written)).values()
-    assert rise == 0.123
-    assert fall in (0.123, 0.124)
+    assert (rise, fall) == (0.124, 0.123)
 
 
 def test_typical_delays_of_cell_without_output(written):
@@ -634,7 +633,7 @@ def test_typical_delays_of_cell_not_in_liberty(written):
 def test_verilog_command_writes_delays(written, tmp_path):
     assert verilog.main(["--lib", str(written), "--out", str(tmp_path / "verilog"), INV]) == 0
     text = (tmp_path / "verilog" / f"{INV}.v").read_text()
-    assert re.search(r"\(A => Y\) = \(0\.123, 0\.12[34]\);", text)
+    assert "(A => Y) = (0.124, 0.123);" in text
 
 
 def test_verilog_command_without_liberty(tmp_path):
