@@ -715,3 +715,34 @@ def test_grid_point_settled_at_start_just_inside(pin_edge):
     data = grid_data(pin_edge, 100e-6, lead=0.0035)
     figures = tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
     assert figures["slew"] == pytest.approx(0.06e-9, rel=1e-9)
+
+
+# ----------------------------------------------------------------------
+# Pin capacitance over side states
+# ----------------------------------------------------------------------
+
+A21OI = library.cell("chelvo_sc__a21oi_1")
+
+
+def families(cell, charges):
+    """Results on a 2 by 2 grid, equal but for the input charge (C) of each side state."""
+    found = {}
+    for arc in arcs.arcs(cell):
+        rises, falls = charges.get(arc.pin, ([1e-15] * len(arc.states),) * 2)
+        for state, rise, fall in zip(arc.states, rises, falls):
+            figures = {edge: {"delay": 1e-10, "slew": 1e-10, "energy": 1e-15, "charge": charge}
+                       for edge, charge in (("rise", rise), ("fall", fall))}
+            found[arc, state] = {(row, column): figures for row in range(2) for column in range(2)}
+    return found
+
+
+@pytest.mark.parametrize("rises, falls", [
+    ((3.0e-15, 1.0e-15, 2.0e-15), (1.2e-15, 1.8e-15, 2.4e-15)),
+    ((1.0e-15, 2.0e-15, 3.0e-15), (2.4e-15, 1.8e-15, 1.2e-15)),
+], ids=["rise_greatest_first", "rise_greatest_last"])
+def test_capacitance_is_greatest_over_side_states(rises, falls):
+    assert len(arc_map(A21OI)["B1"].states) == 3
+    found = tables.assemble(A21OI, TT, [0.01, 0.1], [0.5, 5.0], families(A21OI, {"B1": (rises, falls)}),
+                            [("!A1", 1e-12)], (1, 1))
+    assert found.capacitance["B1"] == (pytest.approx(3.0e-15 / VDD), pytest.approx(2.4e-15 / VDD))
+    assert found.capacitance["A1"] == (pytest.approx(1e-15 / VDD), pytest.approx(1e-15 / VDD))
