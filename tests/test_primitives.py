@@ -31,6 +31,16 @@ def gap(first, second):
     return max(second.left - first.right, second.bottom - first.top)
 
 
+def room(fallback):
+    """Length of the box a one-cut row was given, along its longer side."""
+    left, bottom, right, top = fallback.where
+    return max(right - left, top - bottom)
+
+
+def two_cuts(layer):
+    return 2 * nm(RULES.cut(layer).size) + nm(RULES.space(layer).min)
+
+
 CUT = nm(RULES.cut("licon1").size)                                 # 170
 LICON_SPACE = nm(RULES.space("licon1").min)                        # 170
 LICON_PREFERRED = nm(RULES.space("licon1").preferred)              # 190
@@ -61,6 +71,7 @@ def test_one_licon_just_below_limit():
     assert [len(column) for column in device.cuts] == [1, 1]
     assert len(sheet.fallbacks) == 2
     assert {(fallback.primitive, fallback.layer) for fallback in sheet.fallbacks} == {("mos", "licon1")}
+    assert [room(fallback) for fallback in sheet.fallbacks] == [two_cuts("licon1") - 5] * 2
 
 
 @pytest.mark.parametrize("w, space", [(650, 190), (640, 170)])
@@ -278,6 +289,7 @@ def test_tap_one_licon_just_below_limit(horizontal):
     tap(sheet, "ntap", 0, 0, TWO_TAP_LICONS - 5, horizontal=horizontal)
     assert len(boxes(sheet, "licon1")) == 1
     assert [(fallback.primitive, fallback.layer) for fallback in sheet.fallbacks] == [("tap", "licon1")]
+    assert room(sheet.fallbacks[0]) == two_cuts("licon1") - 5
 
 
 def test_tap_below_minimum_area():
@@ -317,6 +329,7 @@ def test_one_mcon_just_below_limit():
     _, cuts = via_stack(sheet, "li1", "met1", db.Box(0, 0, MCON_ACROSS, TWO_MCONS - 5))
     assert len(cuts["mcon"]) == 1
     assert [(fallback.primitive, fallback.layer) for fallback in sheet.fallbacks] == [("via_stack", "mcon")]
+    assert room(sheet.fallbacks[0]) == two_cuts("mcon") - 5
 
 
 def test_li1_to_met2():
@@ -372,6 +385,7 @@ def test_poly_contact_one_just_below_limit():
     assert len(pad["cuts"]) == 1
     recorded = [(fallback.primitive, fallback.layer) for fallback in sheet.fallbacks]
     assert recorded == [("poly_contact", "licon1")]
+    assert room(sheet.fallbacks[0]) == two_cuts("licon1") - 5
 
 
 def test_poly_contact_turned_upright():
@@ -442,11 +456,10 @@ def test_rails_are_whole(name):
 @pytest.mark.parametrize("name", sorted(library.CELLS))
 def test_built_cell_fallbacks(name):
     drawn = cells.draw(name, rules.load()).fallbacks
+    for fallback in drawn:
+        assert room(fallback) < two_cuts(fallback.layer), f"{name}: {fallback}"
     counted = collections.Counter((fallback.primitive, fallback.layer) for fallback in drawn)
     assert dict(counted) == FALLBACKS.get(name, {})
-    for fallback in drawn:
-        left, bottom, right, top = fallback.where
-        assert min(right - left, top - bottom) < 2 * CUT + LICON_SPACE
 
 
 @pytest.mark.parametrize("name", sorted(library.CELLS))
