@@ -744,5 +744,5 @@ def test_capacitance_is_greatest_over_side_states(rises, falls):
     assert len(arc_map(A21OI)["B1"].states) == 3
     found = tables.assemble(A21OI, TT, [0.01, 0.1], [0.5, 5.0], families(A21OI, {"B1": (rises, falls)}),
                             [("!A1", 1e-12)], (1, 1))
-    assert found.capacitance["B1"] == (pytest.approx(3.0e-15 / VDD), pytest.approx(2.4e-15 / VDD))
-    assert found.capacitance["A1"] == (pytest.approx(1e-15 / VDD), pytest.approx(1e-15 / VDD))
+    assert found.capacitance["B1"] == pytest.approx((3.0e-15 / VDD, 2.4e-15 / VDD), rel=1e-9, abs=0)
+    assert found.capacitance["A1"] == pytest.approx((1e-15 / VDD, 1e-15 / VDD), rel=1e-9, abs=0)
