@@ -59,13 +59,14 @@ RAMP_VALUES = [0.0, 0.0,  VDD,  VDD,  0.0]
     (0.36, "fall", 4.6e-9),
 ])
 def test_crossing_of_ramp(level, edge, expected):
-    assert measure.crossing(RAMP_TIMES, RAMP_VALUES, level, edge) == pytest.approx(expected, rel=1e-12)
+    assert measure.crossing(RAMP_TIMES, RAMP_VALUES, level, edge) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_crossing_after_a_time():
     with pytest.raises(MeasureError, match="no rise"):
         measure.crossing(RAMP_TIMES, RAMP_VALUES, 0.9, "rise", after=1.6e-9)
-    assert measure.crossing(RAMP_TIMES, RAMP_VALUES, 0.9, "rise", after=1.4e-9) == pytest.approx(1.5e-9)
+    found = measure.crossing(RAMP_TIMES, RAMP_VALUES, 0.9, "rise", after=1.4e-9)
+    assert found == pytest.approx(1.5e-9, rel=1e-12, abs=0)
 
 
 # Input rises over 1 ns from 1 ns, output falls over 2 ns from 2 ns
@@ -76,7 +77,7 @@ OUTPUT_FALL = [VDD, VDD, VDD,  0.0,  0.0]
 
 def test_delay_of_inverting_edge():
     found = measure.delay(EDGE_TIMES, INPUT_RISE, OUTPUT_FALL, VDD, "rise", "fall", 0.0)
-    assert found == pytest.approx(1.5e-9, rel=1e-12)
+    assert found == pytest.approx(1.5e-9, rel=1e-12, abs=0)
 
 
 OUTPUT_RISE = [VDD - value for value in OUTPUT_FALL]
@@ -84,7 +85,7 @@ OUTPUT_RISE = [VDD - value for value in OUTPUT_FALL]
 
 @pytest.mark.parametrize("values, edge", [(OUTPUT_FALL, "fall"), (OUTPUT_RISE, "rise")])
 def test_slew_20_to_80(values, edge):
-    assert measure.slew(EDGE_TIMES, values, VDD, edge, 0.0) == pytest.approx(1.2e-9, rel=1e-12)
+    assert measure.slew(EDGE_TIMES, values, VDD, edge, 0.0) == pytest.approx(1.2e-9, rel=1e-12, abs=0)
 
 
 def test_swapped_output_edge_in_delay():
@@ -162,18 +163,19 @@ PULSE_CHARGE = 100e-15
 @pytest.mark.parametrize("start, stop", [(0.0, 4e-9), (1e-9, 3e-9), (0.5e-9, 3.5e-9)])
 def test_supply_energy_less_static(start, stop):
     energy = measure.supply_energy(SUPPLY_TIMES, [SUPPLY_PWR, SUPPLY_PB], VDD, start, stop)
-    assert energy == pytest.approx(VDD * PULSE_CHARGE, rel=1e-9)
+    assert energy == pytest.approx(VDD * PULSE_CHARGE, rel=1e-9, abs=0)
 
 
 def test_supply_energy_with_static_given():
     energy = measure.supply_energy(SUPPLY_TIMES, [SUPPLY_PWR, SUPPLY_PB], VDD, 0.0, 4e-9, static=0.0)
-    assert energy == pytest.approx(VDD * (PULSE_CHARGE + 1.5e-6 * 4e-9), rel=1e-9)
+    assert energy == pytest.approx(VDD * (PULSE_CHARGE + 1.5e-6 * 4e-9), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("edge, sign", [("rise", -1.0), ("fall", 1.0)])
 def test_input_charge(edge, sign):
     current = [0.0, 0.0, sign * 2e-6, 0.0, 0.0]
-    assert measure.input_charge(SUPPLY_TIMES, current, 0.0, 4e-9, edge) == pytest.approx(2e-15, rel=1e-9)
+    charge = measure.input_charge(SUPPLY_TIMES, current, 0.0, 4e-9, edge)
+    assert charge == pytest.approx(2e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("edge, sign", [("rise", 1.0), ("fall", -1.0)])
@@ -679,10 +681,10 @@ def test_grid_point_figures(pin_edge, out_edge, supply_peak, load_energy):
     data = grid_data(pin_edge, supply_peak)
     figures = tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
     assert figures["out_edge"] == out_edge
-    assert figures["delay"] == pytest.approx(0.1e-9, rel=1e-9)
-    assert figures["slew"] == pytest.approx(0.06e-9, rel=1e-9)
-    assert figures["energy"] == pytest.approx(VDD * 0.5 * 0.1e-9 * supply_peak - load_energy, rel=1e-6)
-    assert figures["charge"] == pytest.approx(0.5 * 0.1e-9 * PIN_PEAK, rel=1e-9)
+    assert figures["delay"] == pytest.approx(0.1e-9, rel=1e-9, abs=0)
+    assert figures["slew"] == pytest.approx(0.06e-9, rel=1e-9, abs=0)
+    assert figures["energy"] == pytest.approx(VDD * 0.5 * 0.1e-9 * supply_peak - load_energy, rel=1e-6, abs=0)
+    assert figures["charge"] == pytest.approx(0.5 * 0.1e-9 * PIN_PEAK, rel=1e-9, abs=0)
 
 
 # The output must lie within 0.2 % of 1.8 V (3.6 mV) at both ends of the window
@@ -699,7 +701,7 @@ def test_grid_point_not_settled(pin_edge, miss):
 def test_grid_point_settles_just_inside(pin_edge, miss):
     data = grid_data(pin_edge, 100e-6, miss=miss)
     figures = tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
-    assert figures["delay"] == pytest.approx(0.1e-9, rel=1e-9)
+    assert figures["delay"] == pytest.approx(0.1e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("pin_edge", ["rise", "fall"])
@@ -714,7 +716,7 @@ def test_grid_point_not_settled_at_start(pin_edge, lead):
 def test_grid_point_settled_at_start_just_inside(pin_edge):
     data = grid_data(pin_edge, 100e-6, lead=0.0035)
     figures = tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
-    assert figures["slew"] == pytest.approx(0.06e-9, rel=1e-9)
+    assert figures["slew"] == pytest.approx(0.06e-9, rel=1e-9, abs=0)
 
 
 # ----------------------------------------------------------------------
