@@ -146,7 +146,8 @@ def test_deck_is_filled_in(models):
     assert ".option gmin=1e-18" in text.splitlines()
 
 
-@pytest.mark.parametrize("line", [".option gmin=1e-17", "*.option gmin=1e-18", ""])
+@pytest.mark.parametrize("line", [".option gmin=1e-17", "*.option gmin=1e-18", ""],
+                         ids=["other_gmin", "commented_out", "removed"])
 def test_deck_with_other_options_fails(models, tmp_path, monkeypatch, line):
     deck = tmp_path / "a21oi_1_point.sp"
     deck.write_text(point.DECK.read_text().replace(".option gmin=1e-18\n", line + "\n"))
