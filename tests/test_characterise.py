@@ -59,13 +59,14 @@ RAMP_VALUES = [0.0, 0.0,  VDD,  VDD,  0.0]
     (0.36, "fall", 4.6e-9),
 ])
 def test_crossing_of_ramp(level, edge, expected):
-    assert measure.crossing(RAMP_TIMES, RAMP_VALUES, level, edge) == pytest.approx(expected, rel=1e-12)
+    assert measure.crossing(RAMP_TIMES, RAMP_VALUES, level, edge) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_crossing_after_a_time():
     with pytest.raises(MeasureError, match="no rise"):
         measure.crossing(RAMP_TIMES, RAMP_VALUES, 0.9, "rise", after=1.6e-9)
-    assert measure.crossing(RAMP_TIMES, RAMP_VALUES, 0.9, "rise", after=1.4e-9) == pytest.approx(1.5e-9)
+    found = measure.crossing(RAMP_TIMES, RAMP_VALUES, 0.9, "rise", after=1.4e-9)
+    assert found == pytest.approx(1.5e-9, rel=1e-12, abs=0)
 
 
 # Input rises over 1 ns from 1 ns, output falls over 2 ns from 2 ns
@@ -76,7 +77,7 @@ OUTPUT_FALL = [VDD, VDD, VDD,  0.0,  0.0]
 
 def test_delay_of_inverting_edge():
     found = measure.delay(EDGE_TIMES, INPUT_RISE, OUTPUT_FALL, VDD, "rise", "fall", 0.0)
-    assert found == pytest.approx(1.5e-9, rel=1e-12)
+    assert found == pytest.approx(1.5e-9, rel=1e-12, abs=0)
 
 
 OUTPUT_RISE = [VDD - value for value in OUTPUT_FALL]
@@ -84,7 +85,7 @@ OUTPUT_RISE = [VDD - value for value in OUTPUT_FALL]
 
 @pytest.mark.parametrize("values, edge", [(OUTPUT_FALL, "fall"), (OUTPUT_RISE, "rise")])
 def test_slew_20_to_80(values, edge):
-    assert measure.slew(EDGE_TIMES, values, VDD, edge, 0.0) == pytest.approx(1.2e-9, rel=1e-12)
+    assert measure.slew(EDGE_TIMES, values, VDD, edge, 0.0) == pytest.approx(1.2e-9, rel=1e-12, abs=0)
 
 
 def test_swapped_output_edge_in_delay():
@@ -162,18 +163,19 @@ PULSE_CHARGE = 100e-15
 @pytest.mark.parametrize("start, stop", [(0.0, 4e-9), (1e-9, 3e-9), (0.5e-9, 3.5e-9)])
 def test_supply_energy_less_static(start, stop):
     energy = measure.supply_energy(SUPPLY_TIMES, [SUPPLY_PWR, SUPPLY_PB], VDD, start, stop)
-    assert energy == pytest.approx(VDD * PULSE_CHARGE, rel=1e-9)
+    assert energy == pytest.approx(VDD * PULSE_CHARGE, rel=1e-9, abs=0)
 
 
 def test_supply_energy_with_static_given():
     energy = measure.supply_energy(SUPPLY_TIMES, [SUPPLY_PWR, SUPPLY_PB], VDD, 0.0, 4e-9, static=0.0)
-    assert energy == pytest.approx(VDD * (PULSE_CHARGE + 1.5e-6 * 4e-9), rel=1e-9)
+    assert energy == pytest.approx(VDD * (PULSE_CHARGE + 1.5e-6 * 4e-9), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("edge, sign", [("rise", -1.0), ("fall", 1.0)])
 def test_input_charge(edge, sign):
     current = [0.0, 0.0, sign * 2e-6, 0.0, 0.0]
-    assert measure.input_charge(SUPPLY_TIMES, current, 0.0, 4e-9, edge) == pytest.approx(2e-15, rel=1e-9)
+    charge = measure.input_charge(SUPPLY_TIMES, current, 0.0, 4e-9, edge)
+    assert charge == pytest.approx(2e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("edge, sign", [("rise", 1.0), ("fall", -1.0)])
@@ -342,7 +344,7 @@ def test_printed_value_garbled():
 
 
 def test_printed_nan_is_refused():
-    with pytest.raises(RunError):
+    with pytest.raises(RunError, match="nan: 'leak0 = nan' is not finite"):
         run.parse_prints("leak0 = nan\n", ["leak0"], "nan")
 
 
@@ -393,7 +395,7 @@ def test_missing_corner_file():
 
 
 def test_corner_table_is_refused():
-    with pytest.raises(SetupError):
+    with pytest.raises(SetupError, match=re.escape("corners must be an array of tables ([[corner]])")):
         corners.load_corners(case("characterise_corner_table.toml"))
 
 
@@ -479,6 +481,36 @@ def test_gmin_change_at_share(base, lower):
         steps.check_gmin(steps.gmin_changes(leakage(5.0, base), leakage(5.0, lower)))
 
 
+@pytest.mark.parametrize("base, lower, worst", [
+    ([("!A", 100.0), ("A", 5.0)], [("!A", 100.5), ("A", 5.01)], "!A"),
+    ([("!A", 5.0), ("A", 100.0)], [("!A", 5.01), ("A", 100.5)], "A"),
+], ids=["moving_first", "moving_second"])
+def test_gmin_worst_change_is_returned(base, lower, worst):
+    change, key, when, _, _ = steps.check_gmin(steps.gmin_changes({KEY: base}, {KEY: lower}))
+    assert (key, when) == (KEY, worst)
+    assert change == pytest.approx(0.005)
+
+
+def test_gmin_worst_change_over_cells():
+    other = (INV, "ff_n40C_1v95")
+    base = {KEY: [("!A", 5.0), ("A", 100.0)], other: [("!A", 100.0), ("A", 5.0)]}
+    lower = {KEY: [("!A", 5.01), ("A", 100.3)], other: [("!A", 100.8), ("A", 5.02)]}
+    change, key, when, _, _ = steps.check_gmin(steps.gmin_changes(base, lower))
+    assert (key, when, change) == (other, "!A", pytest.approx(0.008))
+
+
+@pytest.mark.parametrize("base, lower", [
+    ([("!A", 100.0), ("A", 5.0)], [("!A", 103.0), ("A", 5.075)]),
+    ([("!A", 5.0), ("A", 100.0)], [("!A", 5.075), ("A", 103.0)]),
+], ids=["largest_first", "largest_second"])
+def test_gmin_changes_listed_largest_first(base, lower):
+    with pytest.raises(steps.CharacteriseError) as error:
+        steps.check_gmin(steps.gmin_changes({KEY: base}, {KEY: lower}))
+    lines = str(error.value).splitlines()
+    assert lines[0].startswith("2 leakage figures move by 1% or more")
+    assert [line.rsplit("(", 1)[1] for line in lines[1:]] == ["3.00%)", "1.50%)"]
+
+
 @pytest.mark.parametrize("lower", [
     {KEY: [("!A", 5.0)]},
     {KEY: [("A", 5.0), ("!A", 5.0)]},
@@ -497,7 +529,8 @@ def test_gmin_leakage_not_positive(value):
 
 @pytest.mark.parametrize("base, lower", [(math.nan, 5.0), (5.0, math.nan)])
 def test_gmin_nan_leakage_is_refused(base, lower):
-    with pytest.raises(steps.CharacteriseError):
+    with pytest.raises(steps.CharacteriseError, match=f"A: leakage {base:.4g} W and {lower:.4g} W at gmin/10 "
+                                                      "must both be positive"):
         steps.check_gmin(steps.gmin_changes(leakage(5.0, base), leakage(5.0, lower)))
 
 
@@ -505,9 +538,9 @@ def test_gmin_nan_leakage_is_refused(base, lower):
 # Liberty
 # ----------------------------------------------------------------------
 
-# Middle delays in ns. The fall delay lies on a rounding boundary.
-MIDDLE_RISE = 0.12345
-MIDDLE_FALL = 0.1235
+# Middle delays in ns, one that rounds up to 1 ps and one that rounds down
+MIDDLE_RISE = 0.1237
+MIDDLE_FALL = 0.1232
 
 
 def table(middle, scale):
@@ -578,8 +611,7 @@ def test_missing_liberty():
 
 def test_typical_delays_to_1ps(written):
     (rise, fall), = verilog.typical_delays(library.cell(INV), liberty.read(written)).values()
-    assert rise == 0.123
-    assert fall in (0.123, 0.124)
+    assert (rise, fall) == (0.124, 0.123)
 
 
 def test_typical_delays_of_cell_without_output(written):
@@ -603,7 +635,7 @@ def test_typical_delays_of_cell_not_in_liberty(written):
 def test_verilog_command_writes_delays(written, tmp_path):
     assert verilog.main(["--lib", str(written), "--out", str(tmp_path / "verilog"), INV]) == 0
     text = (tmp_path / "verilog" / f"{INV}.v").read_text()
-    assert re.search(r"\(A => Y\) = \(0\.123, 0\.12[34]\);", text)
+    assert "(A => Y) = (0.124, 0.123);" in text
 
 
 def test_verilog_command_without_liberty(tmp_path):
@@ -628,9 +660,9 @@ STATIC_PB  = -2e-12         # A, VPB source
 NEGATIVE   = arcs.State((), "negative")
 
 
-def grid_data(pin_edge, supply_peak, miss=0.0):
-    """Waveforms of an inverter edge, the output missing its final level by miss at 1 ns."""
-    output = OUT_FALL[:6] + [miss, miss]
+def grid_data(pin_edge, supply_peak, miss=0.0, lead=0.0):
+    """Waveforms of an inverter edge, the output off its first level by lead and its last by miss."""
+    output = [VDD - lead] * 3 + OUT_FALL[3:6] + [miss, miss]
     pin, sign = PIN_RISE, -1.0
     if pin_edge == "fall":
         pin, output, sign = [VDD - value for value in PIN_RISE], [VDD - value for value in output], 1.0
@@ -649,21 +681,70 @@ def test_grid_point_figures(pin_edge, out_edge, supply_peak, load_energy):
     data = grid_data(pin_edge, supply_peak)
     figures = tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
     assert figures["out_edge"] == out_edge
-    assert figures["delay"] == pytest.approx(0.1e-9, rel=1e-9)
-    assert figures["slew"] == pytest.approx(0.06e-9, rel=1e-9)
-    assert figures["energy"] == pytest.approx(VDD * 0.5 * 0.1e-9 * supply_peak - load_energy, rel=1e-6)
-    assert figures["charge"] == pytest.approx(0.5 * 0.1e-9 * PIN_PEAK, rel=1e-9)
+    assert figures["delay"] == pytest.approx(0.1e-9, rel=1e-9, abs=0)
+    assert figures["slew"] == pytest.approx(0.06e-9, rel=1e-9, abs=0)
+    assert figures["energy"] == pytest.approx(VDD * 0.5 * 0.1e-9 * supply_peak - load_energy, rel=1e-6, abs=0)
+    assert figures["charge"] == pytest.approx(0.5 * 0.1e-9 * PIN_PEAK, rel=1e-9, abs=0)
 
 
+# The output must lie within 0.2 % of 1.8 V (3.6 mV) at both ends of the window
 @pytest.mark.parametrize("pin_edge", ["rise", "fall"])
-def test_grid_point_not_settled(pin_edge):
-    data = grid_data(pin_edge, 100e-6, miss=0.01)
-    with pytest.raises(MeasureError, match="not within 0.2%"):
+@pytest.mark.parametrize("miss", [0.01, 0.0037])
+def test_grid_point_not_settled(pin_edge, miss):
+    data = grid_data(pin_edge, 100e-6, miss=miss)
+    with pytest.raises(MeasureError, match="V at 1e-09 s, not within 0.2%"):
         tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
 
 
 @pytest.mark.parametrize("pin_edge", ["rise", "fall"])
-def test_grid_point_settles_just_inside(pin_edge):
-    data = grid_data(pin_edge, 100e-6, miss=0.003)
+@pytest.mark.parametrize("miss", [0.003, 0.0035])
+def test_grid_point_settles_just_inside(pin_edge, miss):
+    data = grid_data(pin_edge, 100e-6, miss=miss)
     figures = tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
-    assert figures["delay"] == pytest.approx(0.1e-9, rel=1e-9)
+    assert figures["delay"] == pytest.approx(0.1e-9, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("pin_edge", ["rise", "fall"])
+@pytest.mark.parametrize("lead", [0.01, 0.0037])
+def test_grid_point_not_settled_at_start(pin_edge, lead):
+    data = grid_data(pin_edge, 100e-6, lead=lead)
+    with pytest.raises(MeasureError, match="V at 1e-10 s, not within 0.2%"):
+        tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
+
+
+@pytest.mark.parametrize("pin_edge", ["rise", "fall"])
+def test_grid_point_settled_at_start_just_inside(pin_edge):
+    data = grid_data(pin_edge, 100e-6, lead=0.0035)
+    figures = tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
+    assert figures["slew"] == pytest.approx(0.06e-9, rel=1e-9, abs=0)
+
+
+# ----------------------------------------------------------------------
+# Pin capacitance over side states
+# ----------------------------------------------------------------------
+
+A21OI = library.cell("chelvo_sc__a21oi_1")
+
+
+def families(cell, charges):
+    """Results on a 2 by 2 grid, equal but for the input charge (C) of each side state."""
+    found = {}
+    for arc in arcs.arcs(cell):
+        rises, falls = charges.get(arc.pin, ([1e-15] * len(arc.states),) * 2)
+        for state, rise, fall in zip(arc.states, rises, falls):
+            figures = {edge: {"delay": 1e-10, "slew": 1e-10, "energy": 1e-15, "charge": charge}
+                       for edge, charge in (("rise", rise), ("fall", fall))}
+            found[arc, state] = {(row, column): figures for row in range(2) for column in range(2)}
+    return found
+
+
+@pytest.mark.parametrize("rises, falls", [
+    ((3.0e-15, 1.0e-15, 2.0e-15), (1.2e-15, 1.8e-15, 2.4e-15)),
+    ((1.0e-15, 2.0e-15, 3.0e-15), (2.4e-15, 1.8e-15, 1.2e-15)),
+], ids=["rise_greatest_first", "rise_greatest_last"])
+def test_capacitance_is_greatest_over_side_states(rises, falls):
+    assert len(arc_map(A21OI)["B1"].states) == 3
+    found = tables.assemble(A21OI, TT, [0.01, 0.1], [0.5, 5.0], families(A21OI, {"B1": (rises, falls)}),
+                            [("!A1", 1e-12)], (1, 1))
+    assert found.capacitance["B1"] == pytest.approx((3.0e-15 / VDD, 2.4e-15 / VDD), rel=1e-9, abs=0)
+    assert found.capacitance["A1"] == pytest.approx((1e-15 / VDD, 1e-15 / VDD), rel=1e-9, abs=0)
