@@ -74,7 +74,7 @@ Every edge is simulated from the operating point of the state before it, and the
 
 gmin is set once, in `[spice] options` of `signoff/chelvo.toml`, and both the characteriser and `signoff` read it there. Its value is 1e-18 S. At 1e-17 S the leakage of `a21oi_1` with every input low at ff moves by 4.3 % when gmin is divided by ten, which the characteriser refuses. It refuses any leakage figure that moves by 1 % or more, and prints the largest change. `python3 -m chelvo.characterise.gmin` runs every leakage state over a sweep of gmin.
 
-The characteriser's own measurements are checked against a second simulation. `benches/a21oi_1_point.sp` is a deck written by hand that measures one grid point of a delay, a slew and an energy table of `a21oi_1` with ngspice's own `.meas`, and `tests/test_benches.py` requires each figure within 2 % of the committed typical Liberty. The deck's output must end within 1 % of the supply of its rail, a looser bound than the characteriser's 0.2 %, because the deck only has to show that its edge has finished. A difference of exactly 2 % is refused, because the ratio is formed in floating point. Characterising the three logic cells at three corners (54 ngspice runs) took 35 s on 8 workers and 106 s pinned to 2 cores with `taskset`, in runs of 2026-12-20 on the development machine.
+The characteriser's own measurements are checked against a second simulation. `benches/a21oi_1_point.sp` is a deck written by hand that measures one grid point of a delay, a slew and an energy table of `a21oi_1` with ngspice's own `.meas`, and `tests/test_benches.py` requires each figure within 2 % of the committed typical Liberty. The deck's output must end within 1 % of the supply of its rail, where the characteriser allows 0.2 %. A difference of exactly 2 % is refused, because the ratio is formed in floating point. Characterising the three logic cells at three corners (54 ngspice runs) took 35 s on 8 workers and 106 s pinned to 2 cores with `taskset`, in runs of 2026-12-20 on the development machine.
 
 The Verilog models carry `specify` delays, which `chelvo.views.verilog` reads from the committed typical Liberty, `lib/chelvo_sc__tt_025C_1v80.lib`, at the middle index of slew and load, rounded to 1 ps.
 
