@@ -431,14 +431,11 @@ kept.
        leaves no room for the Y jog and B1's pin stack in the 0.6 um left
        between the contact row and the pull-up.
      - medium
-     - The node is joined in met1 above the pull-up, over tracks 6 and 7,
-       with two mcons on each column. The LEF writes it as an obstruction,
-       and only track 5 crosses the cell.
-     - ``lef`` in ``signoff run``, and the free tracks printed by
-       ``python -m chelvo build``. Whether the router copes with one free
-       track is shown by the routed block of "Routed block, contact
-       redundancy and relaxed-spacing reports, with their faults".
-     - ``plan:routed_block``
+     - The node was joined in met1 above the pull-up, over tracks 6 and 7,
+       with two mcons on each column, and only track 5 crossed the cell. UT-8
+       later found room for the join in li1 under the VPWR column.
+     - Superseded by UT-8.
+     - none
    * - LC-4
      - The three gate contacts of ``a21oi_1`` hold one licon each. Two licons
        need 0.51 um along a pad, and the pads sit between gates 0.43 um
@@ -699,4 +696,163 @@ these parts is built yet.
      - Not yet covered. The platform's unit test of its variables and each
        macro build come with the platform folder and the macros.
      - ``plan:platform``
+
+8. Second user trial
+====================
+
+The landings up to the characteriser were tried again as a new user would try
+them, outside the project: a clean clone and ``.ci/run`` with an empty HOME,
+the Liberty checked against independent decks, a block of 300 instances of
+``inv_1``, ``maj3_1`` and ``a21oi_1`` routed by OpenROAD, 15 faults drawn at
+random from a fixed seed and planted in copies, and small changes to the
+project's own checks. The trial's commands and commits are not in the project,
+and its figures are those that the repair issue gives. The findings and their
+repair are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending
+   * - UT-4
+     - With ``tests/faults/split_rail.patch`` applied, ``signoff run
+       --only lef`` failed ``inv_1``, ``maj3_1`` and ``a21oi_1`` with "no
+       USE GROUND pin has a rail across the whole width". ``signoff`` does
+       judge a cut met1 rail, so the row ``tool:lvs:rail_pieces`` was not
+       true of the sign-off as a whole.
+     - medium
+     - The row is removed, and so is the met1 half of the project's rail
+       test, which judged again what ``lef`` judges. ``split_rail`` is a
+       ``[[fault]]`` that ``lef`` must catch. The li1 rail stays under a
+       unit test as the template's own rule.
+     - ``faults`` in ``signoff run signoff/chelvo.toml``, which reported
+       "caught by lef:chelvo_sc__a21oi_1/size: no USE GROUND pin has a rail
+       across the whole width" for ``split_rail`` (``--only faults`` at
+       commit 398d0e9, 2026-12-20). ``test_li1_rails_are_whole`` and
+       ``test_li1_rail_gap_just_past_whole`` (a rail 5 nm short at either
+       end, a 5 nm gap, no rail) in ``tests/test_primitives.py``.
+     - none
+   * - UT-5
+     - Changes to the project's own checks that passed the whole unit
+       suite: the hand bench's 2 % tolerance loosened twenty times, its
+       greatest-over-side-states pick replaced by the last state, its settle
+       check and ``check_options`` disabled; the characteriser's ``SETTLED``
+       raised by 10 % and its start-of-window check deleted; the gmin
+       check's worst pick reversed; the pin capacitance taken as the least
+       over side states; the Verilog delay rounded down. The last assertion
+       of ``test_built_cell_fallbacks`` measured the cut itself and could not
+       fail, and three tests expected an error without matching its
+       message.
+     - high
+     - Each change has a case just past its limit or a case in both orders,
+       and each limit a case just inside it. The fallback test measures the
+       room that the primitive had along the cut row against two cuts and
+       their spacing. The three tests match the product's messages. Energy,
+       charge and capacitance comparisons no longer use ``pytest.approx``'s
+       default absolute tolerance of 1e-12, under which several of them
+       could not fail.
+     - ``tests/test_benches.py``, ``tests/test_characterise.py``,
+       ``tests/test_verilog.py``, ``tests/test_primitives.py``. Each change
+       above was applied to a scratch copy of the test work (commits 61ce8b1
+       to bda3178, on commit cad1751) on 2026-12-20, and each made at least
+       one test fail (35 changes in all, each run as the whole suite). Each new limit tried 10 % looser
+       and 10 % tighter also made a test fail.
+     - none
+   * - UT-6
+     - A patch that multiplies one entry of the ``fall_power`` table of
+       ``maj3_1`` A to X at ff (index [1][0]) by 1.3 in the Liberty writer,
+       followed by ``make views``, survived ``make test``.
+     - high
+     - The characteriser reads every Liberty it writes back with its own
+       reader, and deletes what it wrote and stops unless every table entry,
+       index, timing sense, pin capacitance and leakage figure equals its
+       measured value within the rounding of the seven digits written. The
+       patch is the fault ``energy_entry``.
+     - ``faults`` in ``signoff run``, where ``energy_entry`` stopped the
+       characteriser with "1 entries read back differ from the measured
+       values: chelvo_sc__maj3_1 A to X fall_power [1][0]: 0.03624639 read
+       back, 0.02788184 measured" (``--only faults`` at commit 398d0e9,
+       2026-12-20). ``tests/test_liberty_readback.py`` holds cases of one
+       entry off, two swapped, just inside and just past the rounding, a
+       missing table, arc and cell, and a garbled value.
+     - none
+   * - UT-7
+     - ``chelvo/characterise/arcs.py`` took the function parser from
+       ``chelvo/views/verilog.py``, which itself reads
+       ``chelvo/characterise/liberty.py``, and
+       ``chelvo/characterise/gmin.py`` imported from the characteriser's
+       ``__main__.py``.
+     - low
+     - The parser lies in ``chelvo/logic.py`` beside the cell table, and the
+       characteriser's shared steps in ``chelvo/characterise/steps.py``.
+       ``__main__.py`` holds only the command line.
+     - ``tests/test_layers.py`` requires every import of the package to
+       point to its own layer or one below, none to a command line, and no
+       cycle. On the package of commit 9c02c45 it names both imports above.
+       ``make test`` at commit cad1751 on 2026-12-20 rebuilt the LEF,
+       Liberty and Verilog views equal byte for byte to the committed ones.
+     - none
+   * - UT-8
+     - In the routed block, ``a21oi_1`` was a third of the instances but
+       touched 39 of the 50 pin violations of the first routing pass at 50 %
+       utilisation and 55 of 59 at 70 %, mostly on Y over tracks 1 and 2 and
+       on B1 over tracks 3 and 4. The cell left one free met1 track, because
+       its pull-up node P was joined in met1 over tracks 6 and 7.
+     - medium
+     - P is joined in li1 under the VPWR column, and the cell has no met1
+       but its rails and pins. The right-hand side holds, from the bottom,
+       the VGND column, B1's two mcons, Y's crossing, the P join and the VPWR
+       licons, which fit with 10 nm to spare at the rule table's least li1
+       and licon spacings. The VPWR column's li1 takes its licon enclosure
+       across the column (the option ``across`` of ``mos``). Tracks 5, 6 and
+       7 are free, and B1 reaches tracks 2 to 4. The device sizes are
+       unchanged, and the middle-point delays of the typical Liberty moved
+       by less than 2 ps.
+     - ``test_a21oi_leaves_tracks_five_to_seven`` and
+       ``test_li1_enclosure_across_the_column`` in
+       ``tests/test_primitives.py``; ``drc``, ``lvs``, ``abutment`` and
+       ``lef`` in ``signoff run``. A routing probe outside the project on
+       2026-12-20 (100 instances of each logic cell placed at random, the
+       ``sky130hs`` technology LEF, no taps or power grid) took the
+       LEFs of commits 9c02c45 and e742cb5. The first-pass markers on
+       ``a21oi_1``'s pins fell from 50 to 42 at 50 % and from 70 to 46 at
+       70 %, but the total moved from 111 to 109 and from 126 to 136, and
+       both routed clean by the fourth pass. The router's passes on the
+       project's own block come with "Routed block, contact redundancy and
+       relaxed-spacing reports, with their faults".
+     - ``plan:routed_block``
+   * - UT-9
+     - The T-shaped B and C pins of ``maj3_1`` reached 0.05 um and 0.08 um
+       past their vertical bar, and the first routing pass put four
+       same-net spacing markers on one C pin there.
+     - low
+     - B and C are each one met1 rectangle over their side-by-side mcon pair
+       and the site's tracks 3 and 4 (0.59 um wide). A plain 0.26 um bar
+       does not fit, because two mcons one above the other need 0.53 um of
+       li1 where the band between Z's lower arm and A's link leaves 0.33 um.
+     - ``test_pins_are_rectangles`` (every signal pin of every cell, with a
+       case of a 50 nm stub) in ``tests/test_primitives.py``, which fails
+       on the ``maj3_1`` of commit 9c02c45. ``drc`` and ``lef`` passed the
+       former pins, so ``signoff`` does not hold this. The probe of UT-8
+       showed no same-net spacing marker on C with either LEF.
+     - none
+   * - UT-10
+     - DR-5, DR-7 and DR-9 described the characteriser as work to come and
+       cited the removed row ``plan:characteriser``. Figures in the table
+       did not name the runs that made them, and DR-18 to DR-23 of the third
+       review were missing.
+     - low
+     - DR-5 and DR-7 name their cover, and DR-9 what remains. Section 1
+       states where the review figures come from, and each section and row
+       names its runs. Section 7 holds DR-18 to DR-24, each with its pending
+       row.
+     - This table, and the rows ``plan:platform``,
+       ``plan:macro:no_sequential`` and ``plan:lvs_study:tap_count`` of
+       ``signoff/pending``.
+     - none
 
