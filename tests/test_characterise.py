@@ -689,10 +689,11 @@ def test_grid_point_figures(pin_edge, out_edge, supply_peak, load_energy):
 
 # The output must lie within 0.2 % of 1.8 V (3.6 mV) at both ends of the window
 @pytest.mark.parametrize("pin_edge", ["rise", "fall"])
-@pytest.mark.parametrize("miss", [0.01, 0.0037])
-def test_grid_point_not_settled(pin_edge, miss):
-    data = grid_data(pin_edge, 100e-6, miss=miss)
-    with pytest.raises(MeasureError, match="V at 1e-09 s, not within 0.2%"):
+@pytest.mark.parametrize("share", [0.01, 0.0037])
+@pytest.mark.parametrize("end, at", [("miss", "1e-09"), ("lead", "1e-10")])
+def test_grid_point_not_settled(pin_edge, share, end, at):
+    data = grid_data(pin_edge, 100e-6, **{end: share})
+    with pytest.raises(MeasureError, match=f"V at {at} s, not within 0.2%"):
         tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
 
 
@@ -702,14 +703,6 @@ def test_grid_point_settles_just_inside(pin_edge, miss):
     data = grid_data(pin_edge, 100e-6, miss=miss)
     figures = tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
     assert figures["delay"] == pytest.approx(0.1e-9, rel=1e-9, abs=0)
-
-
-@pytest.mark.parametrize("pin_edge", ["rise", "fall"])
-@pytest.mark.parametrize("lead", [0.01, 0.0037])
-def test_grid_point_not_settled_at_start(pin_edge, lead):
-    data = grid_data(pin_edge, 100e-6, lead=lead)
-    with pytest.raises(MeasureError, match="V at 1e-10 s, not within 0.2%"):
-        tables.measure_edge(data, POINT, VDD, "A", "Y", NEGATIVE, pin_edge)
 
 
 @pytest.mark.parametrize("pin_edge", ["rise", "fall"])
