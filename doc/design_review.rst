@@ -732,8 +732,8 @@ repair are given in the table below.
        unit test as the template's own rule.
      - ``faults`` in ``signoff run signoff/chelvo.toml``, which reported
        "caught by lef:chelvo_sc__a21oi_1/size: no USE GROUND pin has a rail
-       across the whole width" for ``split_rail`` (``--only faults`` at
-       commit 398d0e9, 2026-12-20). ``test_li1_rails_are_whole`` and
+       across the whole width" for ``split_rail`` (``bash .ci/run`` on a
+       clean clone of commit 43a5538, pinned to 2 cores, 2026-12-20). ``test_li1_rails_are_whole`` and
        ``test_li1_rail_gap_just_past_whole`` (a rail 5 nm short at either
        end, a 5 nm gap, no rail) in ``tests/test_primitives.py``.
      - none
@@ -776,8 +776,10 @@ repair are given in the table below.
      - ``faults`` in ``signoff run``, where ``energy_entry`` stopped the
        characteriser with "1 entries read back differ from the measured
        values: chelvo_sc__maj3_1 A to X fall_power [1][0]: 0.03624639 read
-       back, 0.02788184 measured" (``--only faults`` at commit 398d0e9,
-       2026-12-20). ``tests/test_liberty_readback.py`` holds cases of one
+       back, 0.02788184 measured" (``signoff run signoff/chelvo.toml --only
+       faults`` on the working copy that became commit 68b923e, 2026-12-20).
+       The fault passed again in ``bash .ci/run`` on a clean clone of commit
+       43a5538. ``tests/test_liberty_readback.py`` holds cases of one
        entry off, two swapped, just inside and just past the rounding, a
        missing table, arc and cell, and a garbled value.
      - none
