@@ -121,6 +121,12 @@ def test_leakage_state_off(written, measured):
     assert found and "leakage_power (state1)" in found[0]
 
 
+def test_leakage_state_twice(written, measured):
+    edit(written, 'when : "state0";', 'when : "state1";', after=f'cell ("{MAJ3}")')
+    found = liberty.differences(liberty.read(written), measured)
+    assert f"{MAJ3}: leakage state state1 read back twice" in found
+
+
 def test_capacitance_off(written, measured):
     edit(written, "rise_capacitance : 0.0016;", "rise_capacitance : 0.0017;", after=f'cell ("{MAJ3}")')
     found = liberty.differences(liberty.read(written), measured)

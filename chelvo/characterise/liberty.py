@@ -431,7 +431,10 @@ def differences(library_group, cell_tables):
                 sum(power for _, power in tables.leakage) / len(tables.leakage) * 1e9)
         states = {}
         for leakage in group.find("leakage_power"):
-            states[leakage.attributes.get("when")] = _scalar(leakage, "value")
+            when = leakage.attributes.get("when")
+            if when in states:
+                found.append(f"{cell.name}: leakage state {when} read back twice")
+            states[when] = _scalar(leakage, "value")
         if sorted(states) != sorted(when for when, _ in tables.leakage):
             found.append(f"{cell.name}: leakage states {sorted(states)} read back, "
                          f"{sorted(when for when, _ in tables.leakage)} measured")
