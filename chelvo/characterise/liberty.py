@@ -331,19 +331,19 @@ def read(path):
     return parse(path.read_text(encoding="ascii", errors="replace"), str(path))
 
 
-def table_values(group):
-    """Rows of numbers of a table group's values attribute."""
-    if "values" not in group.attributes:
-        raise LibertyError(f"{group.kind}: no values")
+def table_values(group, name="values"):
+    """Rows of numbers of a table group's values attribute, or of one of its indices."""
+    if name not in group.attributes:
+        raise LibertyError(f"{group.kind}: no {name}")
     rows = []
-    for args in group.attributes["values"]:
+    for args in group.attributes[name]:
         for text in args:
             try:
                 rows.append([float(field) for field in text.split(",")])
             except ValueError:
-                raise LibertyError(f"{group.kind}: values row '{text}' is not numbers") from None
+                raise LibertyError(f"{group.kind}: {name} row '{text}' is not numbers") from None
     if not rows or len({len(row) for row in rows}) != 1:
-        raise LibertyError(f"{group.kind}: values rows are empty or ragged")
+        raise LibertyError(f"{group.kind}: {name} rows are empty or ragged")
     return rows
 
 
@@ -367,15 +367,6 @@ def middle_delays(liberty_group, cell_name):
 # ----------------------------------------------------------------------
 # Read-back of a written file
 # ----------------------------------------------------------------------
-
-def _numbers(group, name):
-    if name not in group.attributes:
-        raise LibertyError(f"{group.kind}: no {name}")
-    try:
-        return [float(field) for args in group.attributes[name] for text in args for field in text.split(",")]
-    except ValueError:
-        raise LibertyError(f"{group.kind}: {name} is not numbers") from None
-
 
 def _scalar(group, name):
     if name not in group.attributes:
@@ -406,7 +397,7 @@ def differences(library_group, cell_tables):
 
     def compare_table(where, group, slews, loads, measured, scale):
         for axis, values in (("index_1", slews), ("index_2", loads)):
-            read = _numbers(group, axis)
+            read = [value for row in table_values(group, axis) for value in row]
             if len(read) != len(values):
                 found.append(f"{where} {axis}: {len(read)} values read back, {len(values)} measured")
                 continue
