@@ -15,7 +15,7 @@ LAYERS = (
     ("chelvo.primitives",),
     ("chelvo.cells",),
     ("chelvo.characterise",),
-    ("chelvo.views",),
+    ("chelvo.views", "chelvo.redundancy", "chelvo.spacing"),
     ("chelvo.__main__",),
 )
 
