@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all gds mag lef lib verilog views signoff test unit clean
+.PHONY: all gds mag lef lib verilog views block-netlist block-sim signoff test unit clean
 
 all: mag signoff
 
@@ -37,6 +37,21 @@ lib: gds
 
 verilog:
 	$(PYTHON) -m chelvo.views.verilog --out build/verilog --lib lib/chelvo_sc__tt_025C_1v80.lib
+
+# ----------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------
+
+BLOCK    ?= build/block
+IVERILOG ?= iverilog -Wall -g2005 -gspecify
+
+block-netlist:
+	$(PYTHON) flow/make_block.py --out $(BLOCK)
+
+block-sim: block-netlist verilog
+	$(IVERILOG) -o $(BLOCK)/chelvo_block_tb.vvp $(BLOCK)/chelvo_block_tb.v $(BLOCK)/chelvo_block.v \
+	    $(BLOCK)/chelvo_block_model.v build/verilog/*.v
+	vvp -n $(BLOCK)/chelvo_block_tb.vvp
 
 # ----------------------------------------------------------------------
 # Committed views, refreshed from build/ when a change needs them
