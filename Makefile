@@ -7,9 +7,9 @@ SIGNOFF ?= signoff
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all gds mag lef lib verilog views block-netlist block-sim signoff test unit clean
+.PHONY: all gds mag lef lib verilog views block-netlist block-sim block signoff test unit clean
 
-all: mag signoff
+all: mag block signoff
 
 # ----------------------------------------------------------------------
 # Built views, all under build/
@@ -44,6 +44,8 @@ verilog:
 
 BLOCK    ?= build/block
 IVERILOG ?= iverilog -Wall -g2005 -gspecify
+OPENROAD ?= openroad
+THREADS  ?= 2
 
 block-netlist:
 	$(PYTHON) flow/make_block.py --out $(BLOCK)
@@ -52,6 +54,17 @@ block-sim: block-netlist verilog
 	$(IVERILOG) -o $(BLOCK)/chelvo_block_tb.vvp $(BLOCK)/chelvo_block_tb.v $(BLOCK)/chelvo_block.v \
 	    $(BLOCK)/chelvo_block_model.v build/verilog/*.v
 	vvp -n $(BLOCK)/chelvo_block_tb.vvp
+
+block: block-sim lef lib
+	$(PYTHON) flow/tech_lef.py --out $(BLOCK)/chelvo_tech.lef
+	start=$$(date +%s%N); \
+	BLOCK_DIR=$(BLOCK) $(OPENROAD) -no_init -threads $(THREADS) -exit flow/pnr.tcl >$(BLOCK)/pnr.log 2>&1 \
+	    || { tail -n 40 $(BLOCK)/pnr.log; echo "block: place and route failed, see $(BLOCK)/pnr.log"; exit 1; }; \
+	end=$$(date +%s%N); \
+	grep '^pnr:' $(BLOCK)/pnr.log; \
+	echo "block: place and route took $$(( (end - start) / 1000000 )) ms on $(THREADS) threads"
+	$(PYTHON) flow/stream_gds.py --def $(BLOCK)/final.def --lef $(BLOCK)/chelvo_tech.lef build/lef/*.lef \
+	    --gds build/gds/*.gds --out $(BLOCK)/final.gds
 
 # ----------------------------------------------------------------------
 # Committed views, refreshed from build/ when a change needs them

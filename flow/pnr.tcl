@@ -26,13 +26,26 @@ set seed        42
 set margin_sites 14
 set margin_rows  2
 
-set rail_width   0.48
-set strap_width  1.60
+# Pin tracks of the row template
+set track_offset 0.185
+set track_pitch  0.37
+
+set rail_width    0.48
+set strap_width   1.60
 set signal_layers met1-met4
 
-# Every message of the run is kept, so that warnings that OpenROAD only
-# prints (ODB-0176 among them) can stop the run at the end.
+# Every message of the run is kept, so that a warning that OpenROAD only
+# prints (ODB-0176, a pin dropped from a cell LEF) can stop the run.
+set messages ""
 utl::teeStringBegin
+
+proc check_messages {} {
+    append ::messages [utl::teeStringEnd]
+    utl::teeStringBegin
+    if {[regexp {ODB-0176} $::messages]} {
+        error "the log holds ODB-0176, so OpenROAD dropped a pin of a cell LEF"
+    }
+}
 
 proc fail {message} {
     utl::teeStringEnd
@@ -44,24 +57,33 @@ proc um {dbu} {
     return [ord::dbu_to_microns $dbu]
 }
 
+proc on_grid {dbu} {
+    set grid [[ord::get_db_tech] getManufacturingGrid]
+    return [expr {$dbu - $dbu % $grid}]
+}
+
 if {[catch {
 
     # ==================================================================
     # Inputs
     # ==================================================================
 
-    set cell_lefs [lsort [glob -nocomplain $lef_dir/chelvo_sc__*.lef]]
     set site_lef  $lef_dir/chelvo_sc__site.lef
+    set cell_lefs [lsearch -all -inline -not -exact [lsort [glob -nocomplain $lef_dir/chelvo_sc__*.lef]] $site_lef]
     foreach path [list $tech_lef $site_lef $liberty $netlist] {
         if {![file readable $path]} {
             error "cannot read $path"
         }
+    }
+    if {![llength $cell_lefs]} {
+        error "$lef_dir holds no cell LEF"
     }
 
     expr {srand($seed)}
     grt::set_seed $seed
 
     read_lef $tech_lef
+    read_lef $site_lef
     foreach path $cell_lefs {
         read_lef $path
     }
@@ -70,6 +92,7 @@ if {[catch {
     link_design $top
 
     # The body pins of every cell LEF must keep their well shapes.
+    check_messages
     set db [ord::get_db]
     foreach lib [$db getLibs] {
         foreach master [$lib getMasters] {
@@ -116,11 +139,12 @@ if {[catch {
         error "$top has no instance"
     }
 
-    # The core is a whole number of sites and rows, at the utilisation
-    # or a little below it, and starts on a whole site and row.
+    # The core is near square, a whole number of rows and sites, at the
+    # utilisation or less than one site column below it, and starts on a
+    # whole site and row.
     set target     [expr {$cell_area / $utilisation}]
-    set core_sites [expr {int(ceil(sqrt($target) / $site_width))}]
-    set core_rows  [expr {int(ceil($target / ($core_sites * $site_width) / $row_height))}]
+    set core_rows  [expr {max(1, int(round(sqrt($target) / $row_height)))}]
+    set core_sites [expr {int(ceil($target / ($core_rows * $row_height) / $site_width))}]
     set core_lx    [expr {$margin_sites * $site_width}]
     set core_ly    [expr {$margin_rows * $row_height}]
     set core_ux    [expr {$core_lx + $core_sites * $site_width}]
@@ -150,13 +174,13 @@ if {[catch {
     # site centres, so that vias land on pin and track crossings.
     set half_site [um [expr {$site_width / 2}]]
     foreach layer {li1 met1 met2} {
-        make_tracks $layer -x_offset $half_site -x_pitch [um $site_width] -y_offset 0.185 -y_pitch 0.37
+        make_tracks $layer -x_offset $half_site -x_pitch [um $site_width] \
+            -y_offset $track_offset -y_pitch $track_pitch
     }
     foreach layer {met3 met4 met5} {
-        set pitch [[[ord::get_db_tech] findLayer $layer] getPitch]
-        set pitch_um [um $pitch]
-        set offset_um [um [expr {$pitch / 2 - ($pitch / 2) % 5}]]
-        make_tracks $layer -x_offset $offset_um -x_pitch $pitch_um -y_offset $offset_um -y_pitch $pitch_um
+        set pitch  [[[ord::get_db_tech] findLayer $layer] getPitch]
+        set offset [um [on_grid [expr {$pitch / 2}]]]
+        make_tracks $layer -x_offset $offset -x_pitch [um $pitch] -y_offset $offset -y_pitch [um $pitch]
     }
 
     # ==================================================================
@@ -182,9 +206,9 @@ if {[catch {
     define_pdn_grid -name core -voltage_domains CORE -pins {met5}
     add_pdn_stripe -grid core -layer met1 -width $rail_width -followpins
     add_pdn_stripe -grid core -layer met4 -width $strap_width \
-        -pitch [um $strap_x] -offset [um [expr {$strap_x / 4}]]
+        -pitch [um $strap_x] -offset [um [on_grid [expr {$strap_x / 4}]]]
     add_pdn_stripe -grid core -layer met5 -width $strap_width \
-        -pitch [um $strap_y] -offset [um [expr {$strap_y / 4}]]
+        -pitch [um $strap_y] -offset [um [on_grid [expr {$strap_y / 4}]]]
     add_pdn_connect -grid core -layers {met1 met4}
     add_pdn_connect -grid core -layers {met4 met5}
     pdngen
@@ -228,6 +252,7 @@ if {[catch {
     if {![design_is_routed]} {
         error "some nets are not routed"
     }
+    check_messages
 
     # ==================================================================
     # Results
@@ -246,9 +271,4 @@ if {[catch {
 } problem]} {
     fail $problem
 }
-
-set messages [utl::teeStringEnd]
-if {[regexp {ODB-0176} $messages]} {
-    puts stderr "pnr: the log holds ODB-0176, so OpenROAD dropped a pin of a cell LEF"
-    exit 1
-}
+utl::teeStringEnd
