@@ -6,6 +6,7 @@ import argparse
 import dataclasses
 import os
 import pathlib
+import re
 import sys
 
 import klayout.db as db
@@ -14,6 +15,14 @@ PROGRAM    = "flow/stream_gds.py"
 MAP        = "sky130A/libs.tech/klayout/tech/sky130A.map"
 VIA_PREFIX = "VIA_"
 PIN_NAME   = "pin"
+
+# Purposes that the map must place for each kind of technology layer.
+# KLayout drops the shapes of a purpose that the map leaves out, with
+# only a warning, so a routed net would be open in the GDS.
+NEEDED = {
+    "ROUTING": ("NET", "SPNET", "PIN", "VIA"),
+    "CUT":     ("VIA",),
+}
 
 
 class StreamError(Exception):
@@ -49,13 +58,19 @@ class LayerMap:
         if not self.entries:
             raise StreamError(f"{self.path}: holds no layer")
 
-    def targets(self):
-        return {(entry.layer, entry.datatype) for entry in self.entries}
+    def wiring(self, layer):
+        """GDS layers of the wires of one routing layer."""
+        return {(entry.layer, entry.datatype) for entry in self.entries
+                if entry.name == layer and {"NET", "SPNET"} & set(entry.purposes)}
 
     def pin_layers(self):
         """GDS layer of each pin shape: metal name."""
         return {(entry.layer, entry.datatype): entry.name for entry in self.entries
                 if entry.name != "NAME" and "PIN" in entry.purposes}
+
+    def missing(self, layer, purposes):
+        placed = {purpose for entry in self.entries if entry.name == layer for purpose in entry.purposes}
+        return [purpose for purpose in purposes if purpose not in placed]
 
     def label_layer(self, metal):
         for entry in self.entries:
@@ -93,15 +108,8 @@ def gds_cells(paths):
     return names
 
 
-def read_def(def_path, lef_paths, gds_paths, layer_map):
-    def_path = pathlib.Path(def_path)
-    if not def_path.is_file():
-        raise StreamError(f"{def_path}: no such DEF")
-    lefs = existing(lef_paths, "LEF")
-    if not lefs:
-        raise StreamError("no LEF given; the technology LEF comes first")
-    gds = existing(gds_paths, "cell GDS")
-
+def read_def(def_path, lefs, gds, layer_map):
+    """The routed block, with the cells' GDS in place of their LEF abstracts."""
     options = db.LoadLayoutOptions()
     config = options.lefdef_config
     config.map_file = str(layer_map.path.resolve())
@@ -131,6 +139,28 @@ def top_cell(layout, def_path):
     return tops[0]
 
 
+def technology_layers(path):
+    """Routing and cut layers of a technology LEF: name -> type."""
+    text = pathlib.Path(path).read_text(errors="replace")
+    layers = {}
+    for name, body in re.findall(r"^LAYER\s+(\S+)\s*$(.*?)^END\s+\1\s*$", text, re.M | re.S):
+        kind = re.search(r"^\s*TYPE\s+(\w+)", body, re.M)
+        if kind and kind[1] in NEEDED:
+            layers[name] = kind[1]
+    if not layers:
+        raise StreamError(f"{path}: defines no routing or cut layer; the technology LEF comes first")
+    return layers
+
+
+def check_map(layer_map, tech_lef):
+    gaps = []
+    for name, kind in technology_layers(tech_lef).items():
+        if missing := layer_map.missing(name, NEEDED[kind]):
+            gaps.append(f"{name} ({', '.join(missing)})")
+    if gaps:
+        raise StreamError(f"{layer_map.path} places no shapes of {'; '.join(gaps)}")
+
+
 def check_masters(layout, top, cells):
     """Every placed cell is the layout of a given GDS, not a LEF abstract or an empty stand-in."""
     masters = {layout.cell(index) for index in top.each_child_cell()}
@@ -141,27 +171,26 @@ def check_masters(layout, top, cells):
             raise StreamError(f"{cell.name} is placed but no cell GDS holds it")
 
 
-def check_layers(layout, top, layer_map):
-    """Shapes of the routing and the vias lie only on layers that the map names."""
-    targets = layer_map.targets()
+def check_routing(layout, top, def_path, layer_map):
+    """Each layer that the DEF routes on holds wires of the block on its mapped GDS layer."""
+    used = sorted(set(re.findall(r"\b(?:ROUTED|NEW)\s+(\S+)", pathlib.Path(def_path).read_text(errors="replace"))))
+    if not used:
+        raise StreamError(f"{def_path}: holds no routing")
     routed = [top] + [layout.cell(index) for index in top.each_child_cell()
                       if layout.cell(index).name.startswith(VIA_PREFIX)]
-    stray = set()
-    for cell in routed:
-        for index in layout.layer_indexes():
-            info = layout.get_info(index)
-            if not cell.shapes(index).is_empty() and (info.layer, info.datatype) not in targets:
-                stray.add(f"{info.layer}/{info.datatype}")
-    if stray:
-        raise StreamError(f"routed shapes on {', '.join(sorted(stray))}, which {layer_map.path} does not name")
-    if all(cell.shapes(index).is_empty() for cell in routed for index in layout.layer_indexes()):
-        raise StreamError("the DEF holds no routing")
+    for name in used:
+        targets = layer_map.wiring(name)
+        if not targets:
+            raise StreamError(f"{def_path}: routes on {name}, which {layer_map.path} does not name")
+        indexes = [index for index in (layout.find_layer(*target) for target in targets) if index is not None]
+        if all(cell.shapes(index).is_empty() for cell in routed for index in indexes):
+            found = ", ".join(f"{layer}/{datatype}" for layer, datatype in sorted(targets))
+            raise StreamError(f"{def_path}: the wires on {name} did not land on {found}")
 
 
 def label_pins(layout, top, layer_map):
     """A label on each pin shape of the block, on the label layer of its metal."""
     pins = layer_map.pin_layers()
-    added = 0
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         metal = pins.get((info.layer, info.datatype))
@@ -178,17 +207,24 @@ def label_pins(layout, top, layer_map):
             text = db.Text(str(name), db.Trans(box.center().x, box.center().y))
             top.shapes(label_index).insert(text)
             labels.append(text)
-            added += 1
-    return added
 
 
 def stream(def_path, lef_paths, gds_paths, map_path, out):
+    def_path = pathlib.Path(def_path)
+    if not def_path.is_file():
+        raise StreamError(f"{def_path}: no such DEF")
+    lefs = existing(lef_paths, "LEF")
+    if not lefs:
+        raise StreamError("no LEF given; the technology LEF comes first")
+    gds = existing(gds_paths, "cell GDS")
     layer_map = LayerMap(map_path)
-    cells = gds_cells(existing(gds_paths, "cell GDS"))
-    layout = read_def(def_path, lef_paths, gds_paths, layer_map)
+    check_map(layer_map, lefs[0])
+
+    cells = gds_cells(gds)
+    layout = read_def(def_path, lefs, gds, layer_map)
     top = top_cell(layout, def_path)
     check_masters(layout, top, cells)
-    check_layers(layout, top, layer_map)
+    check_routing(layout, top, def_path, layer_map)
     label_pins(layout, top, layer_map)
 
     out = pathlib.Path(out)
