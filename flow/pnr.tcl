@@ -134,8 +134,8 @@ if {[catch {
         set master [$inst getMaster]
         set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight]}]
     }
-    set netlist_insts [llength [$block getInsts]]
-    if {$netlist_insts == 0} {
+    set netlist_instances [llength [$block getInsts]]
+    if {$netlist_instances == 0} {
         error "$top has no instance"
     }
 
@@ -262,10 +262,10 @@ if {[catch {
     write_def $block_dir/final.def
     write_verilog -include_pwr_gnd $block_dir/final.v
 
-    set insts [llength [$block getInsts]]
+    set instances [llength [$block getInsts]]
     set core_area [expr {[um $core_width] * [um $core_height]}]
     puts [format "pnr: %d instances (%d in the netlist), core %.2f um by %.2f um (%.1f um2), utilisation %.1f %%" \
-        $insts $netlist_insts [um $core_width] [um $core_height] $core_area \
+        $instances $netlist_instances [um $core_width] [um $core_height] $core_area \
         [expr {100.0 * $cell_area / double($core_width) / $core_height}]]
 
 } problem]} {

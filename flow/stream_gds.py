@@ -1,5 +1,5 @@
 # ======================================================================
-# stream_gds.py   GDS of the routed block from its DEF and cell GDS
+# stream_gds.py   Routed block streamed to GDS with the cells' layouts
 # ======================================================================
 
 import argparse

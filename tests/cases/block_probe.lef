@@ -1,5 +1,5 @@
 # ======================================================================
-# block_probe.lef   One-site cell with a signal pin and both body pins
+# block_probe.lef   One-site cell with a signal pin and body pins
 # ======================================================================
 
 VERSION 5.7 ;

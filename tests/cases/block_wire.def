@@ -1,5 +1,5 @@
 # ======================================================================
-# block_wire.def   One met1 wire, one via and one met2 wire to a pin
+# block_wire.def   met1 wire, via and met2 wire to one pin
 # ======================================================================
 
 VERSION 5.8 ;
