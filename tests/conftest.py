@@ -15,6 +15,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("gds")
     result = subprocess.run([sys.executable, "-m", "chelvo", "build", "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return out

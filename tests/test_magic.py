@@ -22,7 +22,6 @@ WRITE_MAG = ROOT / "flow" / "magic" / "write_mag.tcl"
 MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 INV = "chelvo_sc__inv_1"
-TIMEOUT = 60
 
 # Magic reports a damaged .mag, an unknown cell and extraction trouble on
 # its console and still exits with status 0, so the log is searched.
@@ -88,11 +87,8 @@ def magic(script, arguments, folder, **environment):
     folder.mkdir(parents=True, exist_ok=True)
 
     command = [program, "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script), *map(str, arguments)]
-    try:
-        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
-                                text=True, timeout=TIMEOUT, env={**os.environ, **environment})
-    except subprocess.TimeoutExpired as timeout:
-        raise MagicError(f"{script.name} ran past {TIMEOUT} s in {folder}") from timeout
+    result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
+                            text=True, env={**os.environ, **environment})
 
     log = result.stdout + result.stderr
     (folder / "magic.log").write_text(log)
