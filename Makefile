@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all gds mag lef lib verilog views block-netlist block-sim signoff test unit clean
+.PHONY: all gds mag lef lib verilog views block-netlist block-sim reports signoff test unit clean
 
 all: mag signoff
 
@@ -39,6 +39,13 @@ verilog:
 	$(PYTHON) -m chelvo.views.verilog --out build/verilog --lib lib/chelvo_sc__tt_025C_1v80.lib
 
 # ----------------------------------------------------------------------
+# Own reports, compared with their committed copies by rebuilt
+# ----------------------------------------------------------------------
+
+reports: gds
+	$(PYTHON) -m chelvo.spacing --gds build/gds --report build/reports/spacing.txt
+
+# ----------------------------------------------------------------------
 # Routed block
 # ----------------------------------------------------------------------
 
@@ -68,7 +75,7 @@ views: lef lib
 # Sign-off and tests
 # ----------------------------------------------------------------------
 
-signoff: lef lib verilog
+signoff: lef lib verilog reports
 	$(SIGNOFF) run signoff/chelvo.toml
 
 unit:
