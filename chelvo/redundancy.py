@@ -46,6 +46,7 @@ class Limits:
     enclosure: dict      # (conductor, cut layer): Enclosure
     gate_keepout: int    # licon1 on diff to the gate
     diff_keepout: int    # licon1 on poly to diff and tap
+    li1_space: int       # li1 grown for a second licon1 to other li1
 
     @classmethod
     def read(cls, rules):
@@ -55,14 +56,13 @@ class Limits:
             space[cut] = rules.nm(rules.space(cut).min)
             for pair in pairs:
                 for conductor in pair:
-                    if (conductor, cut) == ("li1", "licon1"):
-                        continue
                     rule = rules.enclosure(conductor, cut)
                     one_way = rule.one_way if rule.one_way is not None else rule.min
                     enclosure[conductor, cut] = Enclosure(rules.nm(rule.min), rules.nm(one_way))
         return cls(size, space, enclosure,
                    rules.nm(rules.separation("licon1", "gate").min),
-                   rules.nm(rules.separation("polylicon", "diff").min))
+                   rules.nm(rules.separation("polylicon", "diff").min),
+                   rules.nm(rules.space("li1").min))
 
 
 # ======================================================================
@@ -109,6 +109,8 @@ class Row:
                 row += region.moved(copy * self.width, 0)
             self.regions[layer] = row.merged()
         self.cell_box = self.outline.moved(self.offset, 0)
+        self.outline_row = db.Box(self.outline.left, self.outline.bottom,
+                                  self.outline.right + (copies - 1) * self.width, self.outline.top)
 
     def region(self, layer):
         return self.regions[layer]
@@ -225,9 +227,6 @@ def room(row, limits, connection):
     """The room of a one-cut connection and the conductors that must enclose two cuts there."""
     cut = connection.cuts[0]
     if connection.cut == "licon1":
-        # li1 is left out of the licon1 room. The cells draw their li1 around
-        # the cut row, so it would hold just the cuts drawn and excuse every
-        # missing one.
         lower = connection.lower
         body = piece(row.region(lower), cut)
         if lower == "diff":
@@ -238,7 +237,15 @@ def room(row, limits, connection):
         else:
             keepout = db.Region()
         space = piece((db.Region(body) - keepout).merged(), cut)
-        enclosures = [(body, limits.enclosure[lower, "licon1"])]
+        # The cells draw their li1 around the cut row, so li1 as drawn would
+        # hold just the cuts drawn. It is taken instead as free to grow inside
+        # the row wherever it keeps its spacing from every other li1.
+        li1 = row.region("li1")
+        own = piece(li1, cut)
+        others = li1 - db.Region(own)
+        free = db.Region(row.outline_row) - others.sized(limits.li1_space)
+        grown = piece((free + db.Region(own)).merged(), cut)
+        enclosures = [(body, limits.enclosure[lower, "licon1"]), (grown, limits.enclosure["li1", "licon1"])]
     else:
         space = connection.piece
         enclosures = [(piece(row.region(layer), cut), limits.enclosure[layer, connection.cut])
@@ -337,6 +344,9 @@ def report(verdicts, rows):
         "Each cell is judged in a row of three abutted copies, and the connections of the",
         "middle copy are listed. A connection that runs along the row (a rail) is listed once,",
         "with the cuts of the whole row. Places are in um in the cell's own coordinates.",
+        "The room of a one-cut licon1 is its diffusion, tap or poly clear of the keep-outs,",
+        "and li1 grown wherever it keeps li.3 from other li1; that of an mcon or via is the",
+        "overlap of its two conductors as drawn.",
         "The cut count of chelvo_sc__inv_1 is compared with a count made by reading its layout",
         "shape by shape (tests/cases/redundancy_inv_1_cuts.txt), in test_inv_1_against_listing",
         "of tests/test_redundancy.py.",

@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from chelvo import cells, library, redundancy, rules
-from chelvo.primitives import Canvas, Fallback, via_stack
+from chelvo.primitives import Canvas, Fallback, mos, via_stack
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -284,6 +284,37 @@ def test_keepout_short_of_limit_passes(tmp_path, case, limit, lower, transpose):
     assert verdict.failures == []
 
 
+def li1_case(foreign_left):
+    """A poly pad with room for two licons and one drawn, with li1 of another net to its right."""
+    x, y = 800, 1400
+    cut = nm(RULES.cut("licon1").size)
+    side = nm(RULES.enclosure("poly", "licon1").min)
+    end = nm(RULES.enclosure("poly", "licon1").one_way)
+    return [("poly", db.Box(x, y, x + 650, y + cut + 2 * end)),
+            ("licon1", db.Box(x + side, y + end, x + side + cut, y + end + cut)),
+            ("li1", db.Box(x + side, y, x + side + cut, y + cut + 2 * end)),
+            ("li1", db.Box(x + foreign_left, y - 300, x + foreign_left + 300, y + 630))]
+
+
+# The second licon's li1 ends a row of two past the first cut, and other li1 keeps li.3 from it
+LI1_LIMIT = nm(RULES.enclosure("poly", "licon1").min) + two_cut_length("licon1") + nm(RULES.space("li1").min)
+
+
+@pytest.mark.parametrize("transpose", [False, True], ids=["along-x", "along-y"])
+def test_li1_room_at_limit_fails(tmp_path, transpose):
+    assert LI1_LIMIT == 730
+    verdict = judge(write(tmp_path, li1_case(LI1_LIMIT), transpose=transpose))
+    assert [(item.lower, item.fits) for item in ones(verdict)] == [("poly", "y" if transpose else "x")]
+    assert len(verdict.failures) == 1 and "single cut" in verdict.failures[0]
+
+
+@pytest.mark.parametrize("transpose", [False, True], ids=["along-x", "along-y"])
+def test_li1_room_short_of_limit_passes(tmp_path, transpose):
+    verdict = judge(write(tmp_path, li1_case(LI1_LIMIT - 5), transpose=transpose))
+    assert [(item.lower, item.fits) for item in ones(verdict)] == [("poly", None)]
+    assert verdict.failures == []
+
+
 # ======================================================================
 # Cuts outside every overlap
 # ======================================================================
@@ -448,3 +479,18 @@ def test_report_is_deterministic(built, tmp_path):
     assert str(tmp_path) not in text and str(built) not in text and str(ROOT) not in text
     assert "test_inv_1_against_listing" in text
 
+
+
+# ======================================================================
+# Listed misses
+# ======================================================================
+
+@pytest.mark.xfail(strict=True, reason="mos counts its column cuts with the one-way licon enclosure at both ends, "
+                                       "so a finger 0.59 um to just under 0.63 um wide gets one licon a column "
+                                       "where two fit with the one-way enclosure on the column's sides")
+def test_mos_draws_two_licons_where_the_sides_take_the_one_way_enclosure(tmp_path):
+    canvas = Canvas(RULES, PROBE)
+    canvas.box("prboundary", db.Box(0, 0, 2400, 3330))
+    mos(canvas, "nfet_01v8", nm(0.60), nm(0.15), 600, 600)
+    verdict = judge(drawn(tmp_path, canvas), canvas.fallbacks)
+    assert verdict.failures == []
