@@ -44,6 +44,7 @@ verilog:
 
 reports: gds
 	$(PYTHON) -m chelvo.spacing --gds build/gds --report build/reports/spacing.txt
+	$(PYTHON) -m chelvo.redundancy --gds build/gds --report build/reports/redundancy.txt
 
 # ----------------------------------------------------------------------
 # Routed block
