@@ -252,6 +252,12 @@ if {[catch {
     if {![design_is_routed]} {
         error "some nets are not routed"
     }
+
+    # The cell LEFs carry gate and diffusion areas, so the ratios are real
+    set antennas [check_antennas]
+    if {$antennas != 0} {
+        error "check_antennas found $antennas nets over the antenna ratio"
+    }
     check_messages
 
     # ==================================================================
