@@ -12,8 +12,9 @@ folder a third. Every finding is listed with its failing case, its severity,
 the fix that was made (or the reason why none was needed) and the test or run
 that covers it. Sections 2, 3 and 7 hold the three reviews. Sections 4 and 8
 hold the findings of two trials of the library as a user would make it,
-section 5 those found while the first logic cells were drawn, and section 6
-those of the first characterisation.
+section 5 those found while the first logic cells were drawn, section 6
+those of the first characterisation, and section 9 those of the routed block
+and the reports on contacts and spacings.
 
 Where a row has no cover yet, it names the later step that brings the test and
 the key of its row in ``signoff/pending``. The later steps are named by the
@@ -85,13 +86,14 @@ below.
        behavioural model of the block has constant outputs, so ``conb_1`` is
        used. The block generator's test requires every row cell, with at least
        four decaps.
-     - Not yet covered. The block generator's test and ``routed`` in
-       ``signoff run`` come with "Routed block, contact redundancy and
-       relaxed-spacing reports, with their faults", and the decaps with "LVS
-       study: own netgen setup, device-level block LVS and the audit of five
-       faults, with decap_4". The constant outputs follow with ``conb_1`` in
-       the cells of order 3.
-     - ``plan:routed_block``, ``plan:lvs_study``
+     - In part. ``test_every_logic_row_cell_four_times`` in
+       ``tests/test_block.py`` requires every library cell with a function
+       four times in the block's netlist, and ``routed`` in ``signoff run``
+       passed on the routed block (``make test`` on commit 67d9525 (2026-12-20)). The decaps come with "LVS study:
+       own netgen setup, device-level block LVS and the audit of five faults,
+       with decap_4", and the constant outputs with ``conb_1`` in the cells
+       of order 3.
+     - ``plan:lvs_study``, ``chelvo:goals:chelvo_sc__conb_1.area_um2``
    * - DR-4
      - A one-site ``fill_1`` or ``tap_1`` has room for one rail mcon only
        (0.17 + 0.19 + 0.17 um is more than the 0.48 um site), and
@@ -101,11 +103,12 @@ below.
      - Rails are judged in a row of three abutted copies of the cell. A single
        cut fails unless the check shows from the shapes that two cuts do not
        fit, and the report lists every fallback.
-     - Not yet covered. The redundancy tests (``fill_1`` in three copies
-       passes, a stack with room for two cuts drawn with one fails) and the
-       single-cut ``[[fault]]`` come with "Routed block, contact redundancy and
-       relaxed-spacing reports, with their faults".
-     - ``plan:redundancy``
+     - ``test_fill_1_in_a_row_passes``,
+       ``test_fill_1_alone_shows_rails_as_fallbacks``,
+       ``test_stack_with_one_via_fails`` and ``test_clean_library_passes``
+       in ``tests/test_redundancy.py``; the fault ``single_cut`` in
+       ``faults`` of ``signoff run`` (``make test`` on commit 67d9525 (2026-12-20)).
+     - none
    * - DR-5
      - The generators wrote straight into the committed ``lef/``, ``lib/``
        and ``verilog/``, so ``rebuilt`` compared each file with itself and a
@@ -161,10 +164,12 @@ below.
      - low
      - The block flow writes a technology LEF at run time under
        ``build/block/``, with the two MASTERSLICE layers added.
-     - Not yet covered. A block flow log without ``ODB-0176`` and a test of
-       ``flow/tech_lef.py`` come with "Routed block, contact redundancy and
-       relaxed-spacing reports, with their faults".
-     - ``plan:routed_block``
+     - ``test_tech_lef_adds_the_two_wells_and_keeps_every_line``,
+       ``test_tech_lef_is_read_by_openroad_with_the_body_pins`` and
+       ``test_pnr_stops_on_odb_0176`` in ``tests/test_block_flow.py``.
+       ``flow/pnr.tcl`` stops on ``ODB-0176`` in its own log, and ``make
+       block`` passed (``make test`` on commit 67d9525 (2026-12-20)).
+     - none
    * - DR-9
      - The CI budget left out the seven fault replays (about 13 min). Loading
        ``sky130.lib.spice`` whole costs 9 s a process, and this ngspice build
@@ -209,10 +214,13 @@ below.
      - low
      - The architecture states the rule that holds (LU.2 and LU.3, below
        15 um).
-     - In part. The rule is stated in the architecture. ``drc`` on the routed
-       block in ``signoff run`` comes with "Routed block, contact redundancy
-       and relaxed-spacing reports, with their faults".
-     - ``plan:routed_block``
+     - ``routed`` in ``signoff run``, which passed DRC on the routed block
+       (``make test`` on commit 67d9525 (2026-12-20)). In that block the five taps stand in one column at x =
+       20.64 um of a core from 6.72 um to 34.08 um, in the even rows and the
+       top row. Worked by hand from its DEF, no diffusion lies more than
+       13.92 um across and one row (3.33 um) up or down from a tap of its
+       well, 14.3 um in all. No project check computes that distance.
+     - none
 
 3. Order-3 design points and macros
 ===================================
@@ -351,10 +359,10 @@ OpenROAD outside the project. The findings are given in the table below.
        scripts are not in the project), routed in one
        detailed-route pass with no violation, where the former LEF on the
        same netlist needed four passes (6, 4, 3 and 0 violations), every
-       short across a Y pin. The router's passes on the project's own block
-       come with "Routed block, contact redundancy and relaxed-spacing
-       reports, with their faults".
-     - ``plan:routed_block``
+       short across a Y pin. The project's own block routed with no
+       violation after four passes (17, 7, 6 and 0), in ``taskset -c 0,1
+       make block`` on commit 96405d3 (2026-12-20).
+     - none
    * - UT-3
      - The LEF abstracts carried no antenna figures, so OpenROAD's antenna
        check and repair had nothing to work with.
@@ -421,10 +429,11 @@ kept.
        0.15 um across the offset. Y crosses the contact row on one lane of
        minimum li1 between A1 and B1.
      - ``drc``, ``lvs`` and ``abutment`` in ``signoff run``; the tests of
-       least column lengths in ``tests/test_primitives.py``. The report of
-       spacings below the preferred value comes with "Routed block, contact
-       redundancy and relaxed-spacing reports, with their faults".
-     - ``plan:spacing``
+       least column lengths in ``tests/test_primitives.py``.
+       ``doc/reports/spacing.txt`` lists 17 licon-to-gate pairs of
+       ``a21oi_1`` at 0.055 um (licon.11), and ``rebuilt`` keeps it equal to
+       the report that ``make reports`` builds.
+     - none
    * - LC-3
      - The internal pull-up node of ``a21oi_1`` lies on the two columns on
        either side of the VPWR column. Joined in li1 under that column, it
@@ -444,11 +453,11 @@ kept.
      - Recorded as fallbacks by ``poly_contact`` and printed by the build.
        The test of built cells lists the fallbacks each cell is drawn with,
        so a new one fails it.
-     - ``test_built_cell_fallbacks`` in ``tests/test_primitives.py``. The
-       redundancy check, which must recompute from the shapes that two
-       licons do not fit, comes with "Routed block, contact redundancy and
-       relaxed-spacing reports, with their faults".
-     - ``plan:redundancy``
+     - ``test_built_cell_fallbacks`` in ``tests/test_primitives.py``.
+       ``python3 -m chelvo.redundancy`` recomputes from the shapes that two
+       licons do not fit on each of the three pads, and
+       ``doc/reports/redundancy.txt`` lists each with its room.
+     - none
    * - LC-5
      - The GDS carries text labels and no pin shapes, so a ``.mag`` read
        from it has labels but no ports, and Magic writes nsdm, psdm and hvtp
@@ -824,10 +833,11 @@ repair are given in the table below.
        LEFs of commits 9c02c45 and e742cb5. The first-pass markers on
        ``a21oi_1``'s pins fell from 50 to 42 at 50 % and from 70 to 46 at
        70 %, but the total moved from 111 to 109 and from 126 to 136, and
-       both routed clean by the fourth pass. The router's passes on the
-       project's own block come with "Routed block, contact redundancy and
-       relaxed-spacing reports, with their faults".
-     - ``plan:routed_block``
+       both routed clean by the fourth pass. The project's own block, with
+       14 ``a21oi_1``, routed with no violation after four passes (17, 7, 6
+       and 0) in ``taskset -c 0,1 make block`` on commit 96405d3
+       (2026-12-20).
+     - none
    * - UT-9
      - The T-shaped B and C pins of ``maj3_1`` reached 0.05 um and 0.08 um
        past their vertical bar, and the first routing pass put four
@@ -858,3 +868,122 @@ repair are given in the table below.
        ``signoff/pending``.
      - none
 
+9. Routed block, contacts and spacings
+======================================
+
+These findings were made while the routed block, the redundancy check and
+the spacing report were built, by running them on the library and by
+changing each of their limits in scratch copies. The runs named are those of
+this project. The findings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending
+   * - RB-1
+     - With li1 left out of the room of a one-cut licon1, the redundancy
+       check failed the clean ``maj3_1`` on the contacts of its B and C poly
+       bridges. The poly holds two licons there, but the second one's li1
+       would come 0.085 um from the li1 of A's stack, where li.3 asks for
+       0.17 um.
+     - medium
+     - The room of a licon1 takes li1 as free to grow inside the row
+       wherever it keeps li.3 from every other li1, with its li.5
+       enclosure. The cells draw li1 from the cut row, so li1 as drawn would
+       have excused every missing cut.
+     - ``test_li1_room_at_limit_fails`` and
+       ``test_li1_room_short_of_limit_passes`` (other li1 exactly at li.3
+       from the second cut's li1, and 5 nm nearer) and
+       ``test_clean_library_passes`` in ``tests/test_redundancy.py``.
+     - none
+   * - RB-2
+     - ``mos`` counts the licons of a column with the one-way enclosure
+       (licon.5c, 0.06 um) at both ends of the column. A finger from 0.59 um
+       to just under 0.63 um wide therefore gets one licon a column, where
+       two fit with the one-way enclosure on the sides of the column and
+       the least licon-to-gate spacing. No finger of the library lies in
+       that range (0.42, 0.55, 0.65, 1.00, 1.10 and 1.20 um).
+     - low
+     - None yet. The redundancy check refuses such a device, so a cell
+       drawn with one cannot pass.
+     - The listed miss
+       ``test_mos_draws_two_licons_where_the_sides_take_the_one_way_enclosure``
+       in ``tests/test_redundancy.py`` (0.60 um, expected to fail until
+       ``mos`` changes).
+     - ``plan:primitive:mos_licon_ends``
+   * - RB-3
+     - The session fixture that builds the cells and the Magic runs of the
+       tests stopped their processes after 60 s, a limit in seconds where
+       the project limits runs by count.
+     - low
+     - Both limits are removed. Magic reads its standard input from
+       ``/dev/null``, so it cannot wait at its prompt.
+     - ``tests/conftest.py`` and ``tests/test_magic.py`` hold no
+       time-out.
+     - none
+   * - RB-4
+     - A row of three copies of a one-site cell (1.44 um) misses an nwell.2a
+       pair two copies apart, because the rule's 1.27 um reaches past the
+       next copy.
+     - low
+     - The spacing report lays as many copies as the widest rule needs
+       (seven for ``tap_1`` and ``fill_1``) and names the count for each
+       cell.
+     - ``test_narrow_cell_reaches_past_the_next_copy`` in
+       ``tests/test_spacing.py``.
+     - none
+   * - RB-5
+     - The rule table's difftap.3 names diff alone, where the kit's KLayout
+       deck applies it to diff and tap together. The spacing report
+       therefore has no tap-to-diff rule, and no generator has a preferred
+       tap-to-diff value.
+     - low
+     - None. ``drc`` in ``signoff run`` judges tap-to-diff spacing with the
+       kit's deck inside each cell, and ``abutment`` judges ``tap_1`` beside
+       every cell in every flip.
+     - ``drc`` and ``abutment`` in ``signoff run``.
+     - none
+   * - RB-6
+     - The spacing report judges copies side by side only. Spacings across
+       a rail to the mirrored row are not in it.
+     - low
+     - None. The report speaks of relaxation inside the row, and
+       ``abutment`` in ``signoff run`` judges every pair and flip across a
+       shared rail.
+     - ``abutment`` in ``signoff run``.
+     - none
+   * - RB-7
+     - KLayout's DEF reader drops a layer that the map file leaves out, and
+       writes an empty cell for a placed cell that no GDS holds, with a
+       warning only. This OpenROAD calls ``place_pins -random_seed``
+       obsolete (PPL-0113) and skips pin placement.
+     - medium
+     - ``flow/stream_gds.py`` checks the map against the technology LEF,
+       refuses a placed cell without GDS and a routing layer whose wires did
+       not land on the kit's layer, and labels every pin shape. Pins are
+       placed without a seed, which is repeatable, and the router takes
+       seed 42.
+     - ``test_stream_refuses_a_map_that_drops_a_layer``,
+       ``test_stream_refuses_a_placed_cell_without_gds`` and
+       ``test_stream_refuses_wires_that_did_not_land`` in
+       ``tests/test_block_flow.py``.
+     - none
+   * - RB-8
+     - ``flow/pnr.tcl`` stops on a routing violation, an unplaced instance
+       and an antenna violation, but no unit test plants any of them. Only
+       ``make block`` runs the clean side. ``routed`` notes that the block's
+       antennas and density are not checked there.
+     - low
+     - The routing stop was tried once in a scratch copy with
+       ``-droute_end_iter 1``, and it stopped with "detailed routing left 7
+       violations". ``check_antennas`` found no violation on the clean block
+       (``make block`` on commit 340d355, 2026-12-20). No density check is
+       made.
+     - ``make block`` in CI, clean side only.
+     - none

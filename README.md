@@ -35,7 +35,7 @@ The LEF abstracts carry antenna figures for OpenROAD's antenna check and repair.
 
 ## 2. Building and testing
 
-On a fresh machine with the tools of section 4, the library is built and signed off by
+On a fresh machine with the tools of section 6, the library is built and signed off by
 
     make
 
@@ -43,7 +43,7 @@ and the unit tests are run, followed by the same build, by
 
     make test
 
-Every generator writes under `build/` (`build/gds`, `build/mag`, `build/lef`, `build/lib`, `build/verilog`). The Magic view of each cell, `build/mag/CELL.mag`, is written from its GDS by `flow/magic/write_mag.tcl` (`make mag`), which turns the GDS labels into ports in the order of the cell's schematic. A unit test extracts each GDS and its `.mag` with Magic and requires equal netlists. The committed views in `lef/`, `lib/` and `verilog/` are refreshed from there by `make views`, and the check `rebuilt` of `signoff` compares the two.
+Every generator writes under `build/` (`build/gds`, `build/mag`, `build/lef`, `build/lib`, `build/verilog`, `build/block`, `build/reports`). The Magic view of each cell, `build/mag/CELL.mag`, is written from its GDS by `flow/magic/write_mag.tcl` (`make mag`), which turns the GDS labels into ports in the order of the cell's schematic. A unit test extracts each GDS and its `.mag` with Magic and requires equal netlists. The committed views in `lef/`, `lib/` and `verilog/` are refreshed from there by `make views`, and the check `rebuilt` of `signoff` compares the two.
 
 ## 3. Timing and power views
 
@@ -78,7 +78,35 @@ The characteriser's own measurements are checked against a second simulation. `b
 
 The Verilog models carry `specify` delays, which `chelvo.views.verilog` reads from the committed typical Liberty, `lib/chelvo_sc__tt_025C_1v80.lib`, at the middle index of slew and load, rounded to 1 ps.
 
-## 4. Tools
+## 4. Routed block
+
+The test block `chelvo_block` shows that the cells place, route and pass DRC and LVS in a real block. `flow/make_block.py` writes its gate netlist, a behavioural model and an Icarus Verilog testbench under `build/block/`. The netlist holds a carry chain of 16 `maj3_1` (the carries of a + b + ci) and a priority chain of 14 `a21oi_1` and 14 `inv_1` (found[k] is hold, or en and any request at or below k). The generator refuses a library cell with a function that the block uses fewer than four times. The testbench drives the netlist, with the cells' Verilog and their `specify` delays, and the model with 35 directed vectors and 2000 random vectors from a fixed seed, and it fails on any difference.
+
+`make block` runs the testbench and then the flow below, which OpenROAD runs directly from `flow/pnr.tcl`.
+
+| Step              | Tool and setting                                                                 |
+|-------------------|----------------------------------------------------------------------------------|
+| Technology LEF    | `flow/tech_lef.py`: the `sky130_fd_sc_hs` technology LEF of OpenROAD-flow-scripts, read where it lies, with `nwell` and `pwell` MASTERSLICE layers added, written to `build/block/chelvo_tech.lef` |
+| Floorplan         | site `unit`, 50 % utilisation, the core on whole rows and sites                   |
+| Tracks            | met1 at y = 0.185 + 0.37 k; li1 and met2 on the site centres; upper layers at the technology LEF's pitch |
+| Taps              | `tapcell -distance 14` with `chelvo_sc__tap_1`                                    |
+| Supply grid       | met1 rails, met4 and met5 straps                                                  |
+| Placement         | pins, global and detailed placement, then `filler_placement` with `chelvo_sc__fill_1` |
+| Routing           | global and detailed routing on met1 to met4, seed 42, `THREADS` threads (default 2) |
+| Outputs           | `final.odb`, `final.def` and `final.v` (`write_verilog -include_pwr_gnd`)          |
+| Stream            | `flow/stream_gds.py`: KLayout reads the DEF with the kit's `sky130A.map` and puts in the cells' GDS, giving `final.gds` |
+
+The script stops on `ODB-0176` (a VPB or VNB pin dropped from a cell LEF), an unplaced instance or any routing violation. The stream step refuses a placed cell that no GDS holds and a routing layer whose wires did not land on the kit's layer. `signoff`'s check `routed` then runs DRC and LVS on `final.gds`. In the run `taskset -c 0,1 make block` on commit 96405d3 (2026-12-20), the block held 274 instances (the 44 of the netlist, 5 taps and 225 fill cells) in a core of 27.36 um by 26.64 um (728.9 um2) at 49.6 % utilisation, and place and route took 2.5 s.
+
+## 5. Contacts and spacings
+
+Two reports show how far the cells reach the generator's goals of redundant contacts and relaxed spacings. Both are built by `make reports` and committed in `doc/reports/`, and `signoff`'s check `rebuilt` requires the committed copies to equal the built ones.
+
+`python3 -m chelvo.redundancy` counts the cuts of every connection, where a connection is one overlap of the two conductors that a cut layer joins (diff, tap or poly with li1 for licon1, li1 with met1 for mcon, met1 with met2 for via). Each cell is judged in a row of three abutted copies, because a rail is one connection along the row and a one-site cell has room for one rail mcon only. A connection with one cut fails with "single cut" unless the check shows from the shapes and the rule table that two cuts do not fit. For licon1 the room is the diffusion, tap or poly clear of the gate and diffusion keep-outs, with li1 free to grow wherever it keeps li.3 from other li1, because the cells draw li1 from the cut row. The report lists each connection, its cuts and each one-cut fallback with its room and the primitive that recorded it. The fault `single_cut` draws the A stack of `inv_1` with one mcon, and the check must refuse it.
+
+`python3 -m chelvo.spacing` lists, for every cell and every spacing and separation rule of the table, the edge pairs that lie below the preferred value, judged in a row of abutted copies. It judges nothing, and a pair below the minimum is a matter for `signoff`'s DRC. In the committed report only `maj3_1` and `a21oi_1` use spacings below preferred, and no pair lies below its minimum.
+
+## 6. Tools
 
 The project needs the following tools on the PATH, with the SKY130 process kit (`sky130A`) under `$PDK_ROOT`.
 
@@ -87,13 +115,24 @@ The project needs the following tools on the PATH, with the SKY130 process kit (
 | `signoff`                  | sign-off of the library: DRC, LVS, LEF, abutment and the rest |
 | Magic, Netgen, KLayout     | run by `signoff` for extraction, LVS and DRC; Magic also writes the `.mag` views |
 | ngspice                    | the characteriser, and `signoff`'s logic and arcs checks |
-| Icarus Verilog             | unit tests of the Verilog models                      |
+| Icarus Verilog             | unit tests of the Verilog models, and the block's testbench |
+| OpenROAD                   | place and route of the block                          |
 | Python 3.11                | generators and tests, with the packages of `requirements.txt` |
 
-## 5. Sign-off
+## 7. Sign-off
 
 `make` ends with `signoff run signoff/chelvo.toml`. Only a last line of `SIGNOFF PASS` means that the library is signed off. A last line of `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, with its reason. That file is the one list of what is not met yet, and no release is made while it holds a row. The locked specification lies in `signoff/chelvo.limits.toml` and `signoff/primitives.limits.toml`, which are kept equal to the project's lock.
 
 Where `signoff` itself cannot judge a part of the design, the row's reason starts with `tool:`, says what was seen, and names the project's own check that stands in. No such row is open at present.
 
 The met1 rails are judged by `signoff`'s `lef` check. The fault `split_rail` cuts the VGND rail of every cell wider than one site in two labelled pieces, in a copy of the project, and `lef` refuses it with "no USE GROUND pin has a rail across the whole width". The li1 rail under each met1 rail is a rule of the row template, and a unit test requires it to be one piece across every cell.
+
+Each fault of the project is planted by `signoff`'s check `faults` in a copy of the project and must be caught, as the table below gives.
+
+| Fault          | Planted change                                                        | Caught by                          |
+|----------------|-----------------------------------------------------------------------|------------------------------------|
+| `split_rail`   | the VGND rail of every cell wider than one site cut in two            | `lef`                              |
+| `gmin_high`    | gmin in `[spice] options` raised from 1e-18 S to 1e-16 S              | the characteriser's gmin check     |
+| `energy_entry` | one energy entry of `maj3_1` written 1.3 times its measured value    | the characteriser's read-back      |
+| `pfet_svt`     | no `hvtp` over the pfets, which then extract as `pfet_01v8`           | `lvs`                              |
+| `single_cut`   | the A stack of `inv_1` drawn with one mcon                           | `python3 -m chelvo.redundancy`     |
