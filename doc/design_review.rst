@@ -897,8 +897,8 @@ this project. The findings are given in the table below.
        wherever it keeps li.3 from every other li1, with its li.5
        enclosure. The cells draw li1 from the cut row, so li1 as drawn would
        have excused every missing cut.
-     - ``test_li1_room_at_limit_fails`` and
-       ``test_li1_room_short_of_limit_passes`` (other li1 exactly at li.3
+     - The cases ``li1-to-li1`` of ``test_keepout_at_limit_fails`` and
+       ``test_keepout_short_of_limit_passes`` (other li1 exactly at li.3
        from the second cut's li1, and 5 nm nearer) and
        ``test_clean_library_passes`` in ``tests/test_redundancy.py``.
      - none

@@ -247,71 +247,54 @@ def gate_case(gate_left):
             ("li1", db.Box(x, y + 45, x + 300, y + 375))]
 
 
-def poly_case(diff_left):
-    """A poly pad with one licon beside a diffusion; two fit once the diffusion is 0.75 um in."""
-    x, y = 800, 1400
+def pad(x=800, y=1400):
+    """A poly pad 0.65 um long with one licon at its left end, which holds two licons."""
     cut = nm(RULES.cut("licon1").size)
     side = nm(RULES.enclosure("poly", "licon1").min)
     end = nm(RULES.enclosure("poly", "licon1").one_way)
     return [("poly", db.Box(x, y, x + 650, y + cut + 2 * end)),
-            ("licon1", db.Box(x + side, y + end, x + side + cut, y + end + cut)),
-            ("li1", db.Box(x, y, x + 650, y + cut + 2 * end)),
-            ("diff", db.Box(x + diff_left, y - 100, x + diff_left + 500, y + 430))]
+            ("licon1", db.Box(x + side, y + end, x + side + cut, y + end + cut))]
+
+
+def poly_case(diff_left):
+    """The pad beside a diffusion; two fit once the diffusion is 0.75 um in."""
+    x, y = 800, 1400
+    return pad(x, y) + [("li1", db.Box(x, y, x + 650, y + 330)),
+                        ("diff", db.Box(x + diff_left, y - 100, x + diff_left + 500, y + 430))]
+
+
+def li1_case(foreign_left):
+    """The pad with li1 around its one licon and li1 of another net to the right; two fit
+    once that li1 is 0.73 um in."""
+    x, y = 800, 1400
+    side = nm(RULES.enclosure("poly", "licon1").min)
+    return pad(x, y) + [("li1", db.Box(x + side, y, x + side + nm(RULES.cut("licon1").size), y + 330)),
+                        ("li1", db.Box(x + foreign_left, y - 300, x + foreign_left + 300, y + 630))]
 
 
 GATE_LIMIT = (nm(RULES.enclosure("diff", "licon1").min) + two_cut_length("licon1")
               + nm(RULES.separation("licon1", "gate").min))
 POLY_LIMIT = (nm(RULES.enclosure("poly", "licon1").min) + two_cut_length("licon1")
               + nm(RULES.separation("polylicon", "diff").min))
+LI1_LIMIT  = (nm(RULES.enclosure("poly", "licon1").min) + two_cut_length("licon1")
+              + nm(RULES.space("li1").min))
+KEEPOUTS   = [(gate_case, GATE_LIMIT, "diff"), (poly_case, POLY_LIMIT, "poly"), (li1_case, LI1_LIMIT, "poly")]
 
 
 @pytest.mark.parametrize("transpose", [False, True], ids=["along-x", "along-y"])
-@pytest.mark.parametrize("case, limit, lower", [(gate_case, GATE_LIMIT, "diff"), (poly_case, POLY_LIMIT, "poly")],
-                         ids=["gate", "poly-to-diff"])
+@pytest.mark.parametrize("case, limit, lower", KEEPOUTS, ids=["gate", "poly-to-diff", "li1-to-li1"])
 def test_keepout_at_limit_fails(tmp_path, case, limit, lower, transpose):
-    assert (GATE_LIMIT, POLY_LIMIT) == (605, 750)
+    assert (GATE_LIMIT, POLY_LIMIT, LI1_LIMIT) == (605, 750, 730)
     verdict = judge(write(tmp_path, case(limit), transpose=transpose))
     assert [(item.lower, item.fits) for item in ones(verdict)] == [(lower, "y" if transpose else "x")]
     assert len(verdict.failures) == 1 and "single cut" in verdict.failures[0]
 
 
 @pytest.mark.parametrize("transpose", [False, True], ids=["along-x", "along-y"])
-@pytest.mark.parametrize("case, limit, lower", [(gate_case, GATE_LIMIT, "diff"), (poly_case, POLY_LIMIT, "poly")],
-                         ids=["gate", "poly-to-diff"])
+@pytest.mark.parametrize("case, limit, lower", KEEPOUTS, ids=["gate", "poly-to-diff", "li1-to-li1"])
 def test_keepout_short_of_limit_passes(tmp_path, case, limit, lower, transpose):
     verdict = judge(write(tmp_path, case(limit - 5), transpose=transpose))
     assert [(item.lower, item.fits) for item in ones(verdict)] == [(lower, None)]
-    assert verdict.failures == []
-
-
-def li1_case(foreign_left):
-    """A poly pad with room for two licons and one drawn, with li1 of another net to its right."""
-    x, y = 800, 1400
-    cut = nm(RULES.cut("licon1").size)
-    side = nm(RULES.enclosure("poly", "licon1").min)
-    end = nm(RULES.enclosure("poly", "licon1").one_way)
-    return [("poly", db.Box(x, y, x + 650, y + cut + 2 * end)),
-            ("licon1", db.Box(x + side, y + end, x + side + cut, y + end + cut)),
-            ("li1", db.Box(x + side, y, x + side + cut, y + cut + 2 * end)),
-            ("li1", db.Box(x + foreign_left, y - 300, x + foreign_left + 300, y + 630))]
-
-
-# The second licon's li1 ends a row of two past the first cut, and other li1 keeps li.3 from it
-LI1_LIMIT = nm(RULES.enclosure("poly", "licon1").min) + two_cut_length("licon1") + nm(RULES.space("li1").min)
-
-
-@pytest.mark.parametrize("transpose", [False, True], ids=["along-x", "along-y"])
-def test_li1_room_at_limit_fails(tmp_path, transpose):
-    assert LI1_LIMIT == 730
-    verdict = judge(write(tmp_path, li1_case(LI1_LIMIT), transpose=transpose))
-    assert [(item.lower, item.fits) for item in ones(verdict)] == [("poly", "y" if transpose else "x")]
-    assert len(verdict.failures) == 1 and "single cut" in verdict.failures[0]
-
-
-@pytest.mark.parametrize("transpose", [False, True], ids=["along-x", "along-y"])
-def test_li1_room_short_of_limit_passes(tmp_path, transpose):
-    verdict = judge(write(tmp_path, li1_case(LI1_LIMIT - 5), transpose=transpose))
-    assert [(item.lower, item.fits) for item in ones(verdict)] == [("poly", None)]
     assert verdict.failures == []
 
 
