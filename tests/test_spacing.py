@@ -296,3 +296,13 @@ def test_clean_library_matches_committed_report(built, tmp_path, capsys):
     for name in library.CELLS:
         assert f"\n{name} " in text
     assert text == COMMITTED.read_text()
+
+
+def test_one_figure_against_a_hand_calculation(built, tmp_path, capsys):
+    # a21oi_1's B1 pin starts at y = 0.380 um, and the VGND rail, 0.48 um
+    # wide on y = 0, ends at 0.240 um: 0.140 um, m1.2's minimum
+    code, error, report = run(tmp_path, capsys, "--gds", str(built), "chelvo_sc__a21oi_1")
+    assert code == 0, error
+    line = next(line for line in report.read_text().splitlines() if line.split()[:1] == ["m1.2"])
+    fields = line.split()
+    assert fields[4:7] == ["1", "0", "0.140"], line

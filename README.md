@@ -96,7 +96,7 @@ The test block `chelvo_block` shows that the cells place, route and pass DRC and
 | Outputs           | `final.odb`, `final.def` and `final.v` (`write_verilog -include_pwr_gnd`)          |
 | Stream            | `flow/stream_gds.py`: KLayout reads the DEF with the kit's `sky130A.map` and puts in the cells' GDS, giving `final.gds` |
 
-The script stops on `ODB-0176` (a VPB or VNB pin dropped from a cell LEF), an unplaced instance or any routing violation. The stream step refuses a placed cell that no GDS holds and a routing layer whose wires did not land on the kit's layer. `signoff`'s check `routed` then runs DRC and LVS on `final.gds`. In the run `taskset -c 0,1 make block` on commit 96405d3 (2026-12-20), the block held 274 instances (the 44 of the netlist, 5 taps and 225 fill cells) in a core of 27.36 um by 26.64 um (728.9 um2) at 49.6 % utilisation, and place and route took 2.5 s.
+The script stops on `ODB-0176` (a VPB or VNB pin dropped from a cell LEF), an unplaced instance or any routing violation. The stream step refuses a placed cell that no GDS holds and a routing layer whose wires did not land on the kit's layer. `signoff`'s check `routed` then runs DRC and LVS on `final.gds`. In the run `taskset -c 0,1 make block` on commit 96405d3 (2026-12-20), the block held 274 instances (the 44 of the netlist, 5 taps and 225 fill cells) in a core of 27.36 um by 26.64 um (728.9 um2) at 49.6 % utilisation, and place and route took 2.5 s. Worked by hand, the 226 sites of the netlist's cells (16 of 8 sites, 14 of 4 and 14 of 3) cover 361.2 um2, which is 49.6 % of the core.
 
 ## 5. Contacts and spacings
 
