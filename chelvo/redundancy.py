@@ -9,7 +9,7 @@ import sys
 
 import klayout.db as db
 
-from chelvo import cells, library, primitives
+from chelvo import cells, gds, library, primitives
 from chelvo import rules as rule_table
 
 COMMAND = "python3 -m chelvo.redundancy"
@@ -23,10 +23,6 @@ JOINS = {
 }
 
 LAYERS = ("prboundary", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2")
-
-
-class RedundancyError(Exception):
-    """A cell or the rule table cannot be judged."""
 
 
 # ======================================================================
@@ -76,28 +72,13 @@ class Row:
         self.path = pathlib.Path(path)
         self.name = name
         self.rules = rules
-        if not self.path.is_file():
-            raise RedundancyError(f"{self.path}: no such GDS file")
-        layout = db.Layout()
-        try:
-            layout.read(str(self.path))
-        except RuntimeError as error:
-            reason = str(error).splitlines()[0] if str(error) else "unreadable"
-            raise RedundancyError(f"{self.path}: cannot read GDS ({reason})") from None
-        if abs(layout.dbu - rules.dbu) > 1e-9:
-            raise RedundancyError(f"{self.path}: database unit is {layout.dbu} um, expected {rules.dbu} um")
-        cell = layout.cell(name)
-        if cell is None:
-            raise RedundancyError(f"{self.path}: no cell {name} in the GDS")
+        layout, cell = gds.read_cell(self.path, name, rules)
+        self.outline = gds.outline(layout, cell, rules, self.path)
 
         own = {}
         for layer in LAYERS:
             index = layout.find_layer(*rules.layer(layer))
             own[layer] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-        outline = own["prboundary"].merged()
-        if outline.count() != 1 or not outline.is_box():
-            raise RedundancyError(f"{self.path}: {name} has no single rectangular outline on prboundary")
-        self.outline = outline.bbox()
         self.width = self.outline.width()
         self.middle = copies // 2
         self.offset = self.middle * self.width
@@ -405,7 +386,7 @@ def main(argv=None):
         rules = rule_table.load(args.rules)
         limits = Limits.read(rules)
         judged = [judge_library_cell(name, args.gds, rules, limits) for name in args.cells or list(library.CELLS)]
-    except (RedundancyError, rule_table.RuleError, primitives.DrawError, KeyError) as error:
+    except (gds.GdsError, rule_table.RuleError, primitives.DrawError, KeyError) as error:
         args.report.unlink(missing_ok=True)
         message = error.args[0] if isinstance(error, KeyError) else error
         print(f"{COMMAND}: {message}", file=sys.stderr)

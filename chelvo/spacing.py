@@ -10,12 +10,11 @@ import sys
 
 import klayout.db as db
 
-from chelvo import library
+from chelvo import gds, library
 from chelvo import rules as rule_table
 
 COMMAND  = "python3 -m chelvo.spacing"
 SECTIONS = ("space", "separation")
-OUTLINE  = "prboundary"
 PLACES   = 4            # nearest places printed for each rule
 
 
@@ -97,20 +96,7 @@ def base_layers(rules, name):
 # ======================================================================
 
 def read_cell(path, name, rules):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise SpacingError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "unreadable"
-        raise SpacingError(f"{path}: cannot read GDS ({reason})") from None
-    if abs(layout.dbu - rules.dbu) > 1e-9:
-        raise SpacingError(f"{path}: database unit is {layout.dbu} um, expected {rules.dbu} um")
-    cell = layout.cell(name)
-    if cell is None:
-        raise SpacingError(f"{path}: no cell {name}")
+    layout, cell = gds.read_cell(path, name, rules)
 
     # Refuse shapes that the rule table cannot name, because they would go unjudged
     known = {rules.layer(layer) for layer in rules.data["layer"]}
@@ -120,14 +106,6 @@ def read_cell(path, name, rules):
             raise SpacingError(f"{path}: {name} has shapes on {info.layer}/{info.datatype}, "
                                f"a layer the rule table does not name")
     return layout, cell
-
-
-def outline(layout, cell, path, rules):
-    index = layout.find_layer(*rules.layer(OUTLINE))
-    region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-    if region.count() != 1 or not region.is_box():
-        raise SpacingError(f"{path}: {cell.name} needs one rectangle on {OUTLINE} as its outline")
-    return region.bbox()
 
 
 # ======================================================================
@@ -225,7 +203,7 @@ def find(row, check):
 def judge(path, name, rules):
     judged = checks(rules)
     layout, cell = read_cell(path, name, rules)
-    box = outline(layout, cell, path, rules)
+    box = gds.outline(layout, cell, rules, path)
     copies = copies_for(box, judged, rules)
     row = Row(layout, cell, box, copies, rules)
     findings = tuple(find(row, check) for check in judged)
@@ -325,7 +303,7 @@ def main(argv=None):
         except KeyError as error:
             print(f"{COMMAND}: {error.args[0]}", file=sys.stderr)
             failed += 1
-        except (SpacingError, rule_table.RuleError) as error:
+        except (SpacingError, gds.GdsError, rule_table.RuleError) as error:
             print(f"{COMMAND}: {error}", file=sys.stderr)
             failed += 1
     if failed:

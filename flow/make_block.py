@@ -86,7 +86,6 @@ def design():
     block = Block()
     carry_chain(block, CARRY_BITS)
     priority_chain(block, PRIORITY_BITS)
-    check(block)
     return block
 
 
@@ -247,8 +246,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="make_block.py")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "block")
     args = parser.parse_args(argv)
+    block = design()
     try:
-        block = design()
+        counts = check(block)
     except BlockError as error:
         print(f"make_block: {error}", file=sys.stderr)
         return 1
@@ -256,7 +256,6 @@ def main(argv=None):
     (args.out / f"{MODULE}.v").write_text(netlist(block))
     (args.out / f"{MODULE}_model.v").write_text(model(block))
     (args.out / f"{MODULE}_tb.v").write_text(testbench(block))
-    counts = check(block)
     listed = ", ".join(f"{name.split('__')[1]} {count}" for name, count in counts.items())
     print(f"make_block: {len(block.instances)} instances ({listed}) in {args.out / (MODULE + '.v')}")
     return 0

@@ -12,7 +12,7 @@ PACKAGE = pathlib.Path(__file__).resolve().parent.parent / "chelvo"
 # Lower layers first; a module may import only from its own layer or below
 LAYERS = (
     ("chelvo.rules", "chelvo.library", "chelvo.logic"),
-    ("chelvo.primitives",),
+    ("chelvo.primitives", "chelvo.gds"),
     ("chelvo.cells",),
     ("chelvo.characterise",),
     ("chelvo.views", "chelvo.redundancy", "chelvo.spacing"),

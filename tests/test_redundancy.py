@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from chelvo import cells, library, redundancy, rules
+from chelvo import cells, gds, library, redundancy, rules
 from chelvo.primitives import Canvas, Fallback, mos, via_stack
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -357,7 +357,7 @@ def test_record_of_another_layer_is_stale(tmp_path):
 # ======================================================================
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(redundancy.RedundancyError, match="no such GDS file"):
+    with pytest.raises(gds.GdsError, match="no such GDS file"):
         judge(tmp_path / "absent.gds")
     result = command("--gds", tmp_path, "--report", tmp_path / "report.txt", INV)
     assert result.returncode == 2
@@ -370,7 +370,7 @@ def test_garbled_gds_fails(tmp_path, built, spoil):
     path = tmp_path / f"{INV}.gds"
     whole = (built / f"{INV}.gds").read_bytes()
     path.write_bytes(b"not a layout\n" if spoil == "text" else whole[:len(whole) // 2])
-    with pytest.raises(redundancy.RedundancyError, match="cannot read GDS"):
+    with pytest.raises(gds.GdsError, match="cannot read GDS"):
         judge(path, name=INV)
     result = command("--gds", tmp_path, "--report", tmp_path / "report.txt", INV)
     assert result.returncode == 2 and "cannot read GDS" in result.stderr
@@ -379,7 +379,7 @@ def test_garbled_gds_fails(tmp_path, built, spoil):
 def test_gds_without_the_cell_fails(tmp_path):
     path = write(tmp_path, [], name="other")
     path.rename(tmp_path / f"{INV}.gds")
-    with pytest.raises(redundancy.RedundancyError, match=f"no cell {INV} in the GDS"):
+    with pytest.raises(gds.GdsError, match=f"no cell {INV} in the GDS"):
         judge(tmp_path / f"{INV}.gds", name=INV)
     result = command("--gds", tmp_path, "--report", tmp_path / "report.txt", INV)
     assert result.returncode == 2 and f"no cell {INV}" in result.stderr
@@ -391,7 +391,7 @@ def test_cell_without_outline_fails(tmp_path):
     cell = layout.create_cell(PROBE)
     cell.shapes(layout.layer(*RULES.layer("li1"))).insert(db.Box(0, 0, 500, 500))
     layout.write(str(tmp_path / "probe.gds"))
-    with pytest.raises(redundancy.RedundancyError, match="outline"):
+    with pytest.raises(gds.GdsError, match="outline"):
         judge(tmp_path / "probe.gds")
 
 

@@ -1,0 +1,41 @@
+# ======================================================================
+# gds.py   One cell read from its GDS, with its outline
+# ======================================================================
+
+import pathlib
+
+import klayout.db as db
+
+OUTLINE = "prboundary"
+
+
+class GdsError(Exception):
+    """A cell's GDS cannot be read, or the cell lacks its outline."""
+
+
+def read_cell(path, name, rules):
+    """The layout and cell of name in the GDS at path, in the rule table's database unit."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise GdsError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0] if str(error) else "unreadable"
+        raise GdsError(f"{path}: cannot read GDS ({reason})") from None
+    if abs(layout.dbu - rules.dbu) > 1e-9:
+        raise GdsError(f"{path}: database unit is {layout.dbu} um, expected {rules.dbu} um")
+    cell = layout.cell(name)
+    if cell is None:
+        raise GdsError(f"{path}: no cell {name} in the GDS")
+    return layout, cell
+
+
+def outline(layout, cell, rules, path=""):
+    """The one rectangle of the cell on prboundary."""
+    index = layout.find_layer(*rules.layer(OUTLINE))
+    region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+    if region.count() != 1 or not region.is_box():
+        raise GdsError(f"{path}: {cell.name} has no single rectangular outline on {OUTLINE}")
+    return region.bbox()
