@@ -59,6 +59,7 @@ CELLS = {cell.name: cell for cell in [
          {"Y": "!((A1 & A2) | B1)"}, "sky130_fd_sc_hd__a21oi_1"),
     Cell("chelvo_sc__tap_1", 1, (VGND, VPWR), {}, "sky130_fd_sc_hd__tapvpwrvgnd_1", "CORE WELLTAP"),
     Cell("chelvo_sc__fill_1", 1, (VGND, VNB, VPB, VPWR), {}, "sky130_fd_sc_hd__fill_1", "CORE SPACER"),
+    Cell("chelvo_sc__decap_4", 4, (VGND, VNB, VPB, VPWR), {}, "sky130_fd_sc_hd__decap_4", "CORE SPACER"),
 ]}
 
 

@@ -3,7 +3,7 @@
 # ======================================================================
 
 from chelvo import primitives
-from chelvo.cells import a21oi_1, fill_1, inv_1, maj3_1, tap_1
+from chelvo.cells import a21oi_1, decap_4, fill_1, inv_1, maj3_1, tap_1
 
 RECIPES = {
     "chelvo_sc__inv_1": inv_1,
@@ -11,6 +11,7 @@ RECIPES = {
     "chelvo_sc__a21oi_1": a21oi_1,
     "chelvo_sc__tap_1": tap_1,
     "chelvo_sc__fill_1": fill_1,
+    "chelvo_sc__decap_4": decap_4,
 }
 
 
