@@ -19,8 +19,12 @@ set top         chelvo_block
 set site_name   unit
 set utilisation 0.50
 set tap_cell    chelvo_sc__tap_1
-set fill_cells  {chelvo_sc__fill_1}
+set decap_cell  chelvo_sc__decap_4
+set fill_cell   chelvo_sc__fill_1
 set seed        42
+
+# Fewer decaps than this in the block stop the run
+set decap_least 4
 
 # Core margins, in whole sites across and whole rows up
 set margin_sites 14
@@ -223,9 +227,24 @@ if {[catch {
     detailed_placement
     check_placement -verbose
 
-    filler_placement $fill_cells
+    # Decaps ahead of fill
+    filler_placement [list $decap_cell $fill_cell]
     global_connect
     check_placement -verbose
+
+    set placed [dict create $tap_cell 0 $decap_cell 0 $fill_cell 0]
+    foreach inst [$block getInsts] {
+        set master [[$inst getMaster] getName]
+        if {[dict exists $placed $master]} {
+            dict incr placed $master
+        }
+    }
+    puts [format "pnr: %d %s, %d %s and %d %s placed" \
+        [dict get $placed $decap_cell] $decap_cell [dict get $placed $fill_cell] $fill_cell \
+        [dict get $placed $tap_cell] $tap_cell]
+    if {[dict get $placed $decap_cell] < $decap_least} {
+        error "[dict get $placed $decap_cell] $decap_cell placed, fewer than $decap_least"
+    }
 
     set unplaced {}
     foreach inst [$block getInsts] {

@@ -5,6 +5,7 @@
 import importlib.util
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -163,6 +164,52 @@ def test_pnr_stops_on_a_missing_netlist(tmp_path):
     status, log = run_pnr(settings)
     assert status == 1
     assert f"pnr: cannot read {tmp_path / 'absent.v'}" in log
+
+
+# ======================================================================
+# OpenROAD script, through placement
+# ======================================================================
+
+DECAP = "chelvo_sc__decap_4"
+PLACED = re.compile(r"^pnr: (\d+) chelvo_sc__decap_4, (\d+) chelvo_sc__fill_1 and (\d+) chelvo_sc__tap_1 placed$",
+                    re.M)
+
+# The fewest inverters whose core holds the four rows that the supply grid needs
+INVERTERS = 15
+
+
+def chain_inputs(tmp_path, leave_out=()):
+    """An inverter chain on the committed cell views, less the LEFs of leave_out."""
+    lefs = tmp_path / "lef"
+    lefs.mkdir()
+    for path in sorted((ROOT / "lef").glob("*.lef")):
+        if path.stem not in leave_out:
+            shutil.copy(path, lefs / path.name)
+    stages = [f"    chelvo_sc__inv_1 stage_{k} (.A(w[{k}]), .Y(w[{k + 1}]));" for k in range(INVERTERS)]
+    netlist = tmp_path / "chelvo_block.v"
+    netlist.write_text("\n".join(["module chelvo_block (a, y);", "    input a;", "    output y;",
+                                  f"    wire [{INVERTERS}:0] w;", "    assign w[0] = a;",
+                                  f"    assign y = w[{INVERTERS}];", *stages, "endmodule", ""]))
+    return {"BLOCK_DIR": str(tmp_path), "NETLIST": str(netlist), "LEF_DIR": str(lefs),
+            "TECH_LEF": str(tech_lef.extend(HS_LEF, tmp_path / "tech.lef")),
+            "LIBERTY": str(ROOT / "lib" / "chelvo_sc__tt_025C_1v80.lib")}
+
+
+def test_pnr_counts_the_decaps(tmp_path):
+    status, log = run_pnr(chain_inputs(tmp_path))
+    assert status == 0, log
+    counts = PLACED.findall(log)
+    assert len(counts) == 1, log
+    assert int(counts[0][0]) >= 4
+    assert (tmp_path / "final.odb").is_file()
+
+
+def test_pnr_stops_on_fewer_than_four_decaps(tmp_path):
+    status, log = run_pnr(chain_inputs(tmp_path, leave_out=[DECAP]))
+    assert status == 1
+    assert [int(decaps) for decaps, _, _ in PLACED.findall(log)] == [0]
+    assert f"pnr: 0 {DECAP} placed, fewer than 4" in log
+    assert not (tmp_path / "final.odb").exists()
 
 
 # ======================================================================

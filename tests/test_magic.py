@@ -26,6 +26,12 @@ INV = "chelvo_sc__inv_1"
 # Magic reports a damaged .mag, an unknown cell and extraction trouble on
 # its console and still exits with status 0, so the log is searched.
 FAILURE = re.compile(r"\berror\b|creating new cell|total of \d+ warnings?", re.IGNORECASE)
+TOTAL = re.compile(r"total of (\d+) warnings?", re.IGNORECASE)
+
+# Magic warns that a device whose source and drain are one net (a decap)
+# misses a terminal, and joins the remainder to that net. Such warnings are
+# accepted only one for one with the schematic's devices tied that way.
+MISSING = re.compile(r"^Feedback #\d+: device missing 1 terminal;\s+connecting remainder to node (\S+)$", re.M)
 
 # The GDS has labels and no ports, so its extraction takes the port order
 # from the schematic through readspice, as write_mag.tcl does. The .mag is
@@ -56,6 +62,9 @@ if {[catch {
     select top cell
     extract path [pwd]
     extract all
+    for {set index 1} {$index <= [feedback count]} {incr index} {
+        feedback find $index
+    }
     ext2spice lvs
     ext2spice -o $cell.spice
 } problem]} {
@@ -78,7 +87,22 @@ class NetlistError(Exception):
 # Magic runs
 # ======================================================================
 
-def magic(script, arguments, folder, **environment):
+def unexplained(log, tied=None):
+    """The log, less its warning count where every warning is the missing terminal of a tied device."""
+    totals = [int(count) for count in TOTAL.findall(log)]
+    missing = collections.Counter(MISSING.findall(log))
+    if tied and missing and totals == [sum(missing.values())] and missing == tied:
+        return TOTAL.sub("", log)
+    return log
+
+
+def tied_nets(schematic):
+    """Nets on both source and drain of a device, one count a device."""
+    return collections.Counter(terminals[0] for _, terminals, _ in read_netlist(schematic).devices.elements()
+                               if terminals[0] == terminals[2])
+
+
+def magic(script, arguments, folder, tied=None, **environment):
     program = shutil.which("magic")
     if program is None:
         raise MagicError("magic is not on the PATH")
@@ -92,7 +116,7 @@ def magic(script, arguments, folder, **environment):
 
     log = result.stdout + result.stderr
     (folder / "magic.log").write_text(log)
-    if result.returncode != 0 or FAILURE.search(log):
+    if result.returncode != 0 or FAILURE.search(unexplained(log, tied)):
         tail = "\n".join(log.splitlines()[-15:])
         raise MagicError(f"{script.name} failed in {folder} (exit status {result.returncode}):\n{tail}")
     return log
@@ -106,11 +130,11 @@ def write_mag(name, gds_folder, mag_folder, run):
     return path
 
 
-def extract(source, run, netlist=None):
+def extract(source, run, netlist=None, tied=None):
     script = run / "extract.tcl"
     run.mkdir(parents=True, exist_ok=True)
     script.write_text(EXTRACT)
-    magic(script, [source] + ([netlist] if netlist else []), run)
+    magic(script, [source] + ([netlist] if netlist else []), run, tied)
     path = run / f"{pathlib.Path(source).stem}.spice"
     if not path.is_file():
         raise MagicError(f"ext2spice left no {path}")
@@ -218,13 +242,14 @@ def views(built, tmp_path_factory):
             folder = tmp_path_factory.mktemp(name)
             source = built / f"{name}.gds"
             schematic = SCHEMATICS / f"{name}.spice"
+            tied = tied_nets(schematic)
 
             # GDS extracted while the view is written
             with concurrent.futures.ThreadPoolExecutor(2) as pool:
                 writing = pool.submit(write_mag, name, built, folder / "mag", folder / "write")
-                extracting = pool.submit(extract, source, folder / "gds", schematic)
+                extracting = pool.submit(extract, source, folder / "gds", schematic, tied)
                 mag, from_gds = writing.result(), extracting.result()
-            done[name] = {"mag": mag, "gds": from_gds, "view": extract(mag, folder / "view")}
+            done[name] = {"mag": mag, "gds": from_gds, "view": extract(mag, folder / "view", tied=tied)}
         return done[name]
 
     return view
@@ -270,6 +295,33 @@ def test_changed_netlist_is_refused(views, tmp_path, change, message):
 def test_damaged_netlist_is_refused(case, message):
     with pytest.raises(NetlistError, match=message):
         read_netlist(CASES / case)
+
+
+def test_tied_nets_of_the_schematics():
+    assert tied_nets(SCHEMATICS / "chelvo_sc__decap_4.spice") == {"VGND": 1, "VPWR": 1}
+    assert tied_nets(SCHEMATICS / f"{INV}.spice") == {}
+
+
+@pytest.mark.parametrize("tied, accepted", [
+    ({"VGND": 1, "VPWR": 1}, True),
+    ({"VGND": 1}, False),
+    ({"VGND": 1, "VPWR": 2}, False),
+    ({"VGND": 2}, False),
+    ({}, False),
+], ids=["equal", "one-fewer", "one-more", "other-net", "none"])
+def test_missing_terminal_accepted_only_for_tied_devices(tied, accepted):
+    log = (CASES / "magic_tied.log").read_text()
+    assert (FAILURE.search(unexplained(log, collections.Counter(tied))) is None) is accepted
+
+
+@pytest.mark.parametrize("change", [
+    lambda log: log.replace("Total of 2 warnings.", "Total of 3 warnings."),
+    lambda log: log.replace("missing 1 terminal;\n connecting remainder to node VPWR", "missing 2 terminals"),
+    lambda log: log + "Error while reading cell\n",
+], ids=["extra-warning", "other-warning", "error"])
+def test_tied_devices_hide_no_other_trouble(change):
+    log = change((CASES / "magic_tied.log").read_text())
+    assert FAILURE.search(unexplained(log, collections.Counter({"VGND": 1, "VPWR": 1})))
 
 
 def test_missing_netlist_is_refused(tmp_path):

@@ -3,15 +3,17 @@
 # ======================================================================
 
 import collections
+import pathlib
 
 import klayout.db as db
 import pytest
 
-from chelvo import cells, library, rules
+from chelvo import cells, gds, library, rules
 from chelvo.cells import frame
 from chelvo.primitives import Canvas, DrawError, bounds, cut_row, least_widths, mos, poly_contact, tap, via_stack
 
 RULES = rules.load()
+SCHEMATICS = pathlib.Path(__file__).resolve().parent.parent / "schematics"
 
 
 def nm(um):
@@ -428,6 +430,7 @@ OUTLINES = {
     "chelvo_sc__a21oi_1": (1920, 3330),
     "chelvo_sc__tap_1": (480, 3330),
     "chelvo_sc__fill_1": (480, 3330),
+    "chelvo_sc__decap_4": (1920, 3330),
 }
 
 # One-cut fallbacks each cell is drawn with, by primitive and cut layer
@@ -594,3 +597,121 @@ def test_inverter_leaves_five_tracks():
 
 def test_a21oi_leaves_tracks_five_to_seven():
     assert set(frame.free_tracks(cells.draw("chelvo_sc__a21oi_1", RULES))) >= {5, 6, 7}
+
+
+def test_decap_leaves_every_track():
+    drawn = cells.draw("chelvo_sc__decap_4", RULES)
+    first, last = RULES.row.pin_tracks
+    assert frame.free_tracks(drawn) == list(range(first, last + 1)) == [1, 2, 3, 4, 5, 6, 7]
+
+
+# ======================================================================
+# Devices against the schematic
+# ======================================================================
+
+class GateError(Exception):
+    pass
+
+
+def drawn_devices(region):
+    """Model, w and l in nm of every gate (poly over diff) that region(layer) gives."""
+    poly, diff = region("poly"), region("diff")
+    terminals = diff - poly
+    found = collections.Counter()
+    for gate in (poly & diff).merged().each():
+        if not gate.is_box():
+            raise GateError(f"gate at {gate.bbox().p1} is not a rectangle")
+        box = gate.bbox()
+        sides = {name: not (terminals & db.Region(edge)).is_empty() for name, edge in (
+            ("left", db.Box(box.left - 1, box.bottom, box.left, box.top)),
+            ("right", db.Box(box.right, box.bottom, box.right + 1, box.top)),
+            ("bottom", db.Box(box.left, box.bottom - 1, box.right, box.bottom)),
+            ("top", db.Box(box.left, box.top, box.right, box.top + 1)))}
+        if sides["left"] and sides["right"] and not (sides["bottom"] or sides["top"]):
+            w, l = box.height(), box.width()
+        elif sides["bottom"] and sides["top"] and not (sides["left"] or sides["right"]):
+            w, l = box.width(), box.height()
+        else:
+            raise GateError(f"gate at {box.p1} has no source and drain on two opposite sides")
+        if (db.Region(box) - region("nwell")).is_empty():
+            model = "pfet_01v8_hvt" if (db.Region(box) - region("hvtp")).is_empty() else "pfet_01v8"
+        else:
+            model = "nfet_01v8"
+        found[model, w, l] += 1
+    return found
+
+
+def schematic_devices(name):
+    found = collections.Counter()
+    for line in (SCHEMATICS / f"{name}.spice").read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        sizes = dict(word.split("=") for word in words if "=" in word)
+        found[model.removeprefix("sky130_fd_pr__"), nm(float(sizes["w"])), nm(float(sizes["l"]))] += 1
+    return found
+
+
+def gds_region(path, name):
+    layout, cell = gds.read_cell(path, name, RULES)
+
+    def region(layer):
+        index = layout.find_layer(*RULES.layer(layer))
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+    return region
+
+
+@pytest.mark.parametrize("name", sorted(library.CELLS))
+def test_gates_match_the_schematic(built, name):
+    assert drawn_devices(gds_region(built / f"{name}.gds", name)) == schematic_devices(name)
+
+
+def test_decap_gate_area(built):
+    name = "chelvo_sc__decap_4"
+    found = drawn_devices(gds_region(built / f"{name}.gds", name))
+    assert found == {("nfet_01v8", 640, 1090): 1, ("pfet_01v8_hvt", 1270, 1030): 1}
+    assert sum(count * w * l for (_, w, l), count in found.items()) / 1e6 == pytest.approx(2.0057)
+
+
+@pytest.mark.parametrize("nfet, pfet, equal", [
+    ((640, 1090), (1270, 1030), True),
+    ((635, 1090), (1270, 1030), False),
+    ((640, 1085), (1270, 1030), False),
+    ((640, 1090), (1270, 1035), False),
+], ids=["equal", "nfet-narrower", "nfet-shorter", "pfet-longer"])
+def test_probe_gates_against_the_decap_schematic(nfet, pfet, equal):
+    probe = canvas()
+    probe.box("nwell", db.Box(-1000, 2000, 3000, 5000))
+    mos(probe, "nfet_01v8", *nfet, 0, 0)
+    mos(probe, "pfet_01v8_hvt", *pfet, 0, 3000)
+    assert (drawn_devices(probe.region) == schematic_devices("chelvo_sc__decap_4")) is equal
+
+
+def test_pfet_without_hvtp_measured_as_svt():
+    probe = canvas()
+    probe.box("nwell", db.Box(-1000, -1000, 3000, 3000))
+    mos(probe, "pfet_01v8_hvt", 1270, 1030, 0, 0)
+    probe.replace("hvtp", db.Region())
+    assert drawn_devices(probe.region) == {("pfet_01v8", 1270, 1030): 1}
+
+
+def test_gate_upright_measured():
+    probe = canvas()
+    probe.box("diff", db.Box(0, 0, 640, 1500))
+    probe.box("poly", db.Box(-150, 300, 790, 1390))
+    assert drawn_devices(probe.region) == {("nfet_01v8", 640, 1090): 1}
+
+
+@pytest.mark.parametrize("poly, says", [
+    ([db.Box(500, -150, 1590, 790), db.Box(1590, 200, 1700, 400)], "not a rectangle"),
+    ([db.Box(500, -150, 2150, 790)], "no source and drain"),
+], ids=["stepped", "one-sided"])
+def test_gate_not_a_device_refused(poly, says):
+    probe = canvas()
+    probe.box("diff", db.Box(0, 0, 2000, 640))
+    for box in poly:
+        probe.box("poly", box)
+    with pytest.raises(GateError, match=says):
+        drawn_devices(probe.region)
