@@ -310,7 +310,7 @@ def test_tied_nets_of_the_schematics():
     ({}, False),
 ], ids=["equal", "one-fewer", "one-more", "other-net", "none"])
 def test_missing_terminal_accepted_only_for_tied_devices(tied, accepted):
-    log = (CASES / "magic_tied.log").read_text()
+    log = (CASES / "magic_log_tied.txt").read_text()
     assert (FAILURE.search(unexplained(log, collections.Counter(tied))) is None) is accepted
 
 
@@ -320,7 +320,7 @@ def test_missing_terminal_accepted_only_for_tied_devices(tied, accepted):
     lambda log: log + "Error while reading cell\n",
 ], ids=["extra-warning", "other-warning", "error"])
 def test_tied_devices_hide_no_other_trouble(change):
-    log = change((CASES / "magic_tied.log").read_text())
+    log = change((CASES / "magic_log_tied.txt").read_text())
     assert FAILURE.search(unexplained(log, collections.Counter({"VGND": 1, "VPWR": 1})))
 
 
