@@ -88,5 +88,8 @@ def draw(canvas):
     canvas.box("li1", db.Box(vgnd_column.left, vgnd_column.top, vgnd_column.right, to_vgnd["li1"].bottom))
     canvas.box("li1", db.Box(vpwr_column.left, to_vpwr["li1"].top, vpwr_column.right, vpwr_column.bottom))
 
+    # The two contacts' npc overlap by less than the npc width, so one npc
+    # box spans both.
+    canvas.box("npc", to_vgnd["npc"] + to_vpwr["npc"])
     template.merge_gaps(canvas, "npc", nm(rules.space("npc").min))
     return canvas
