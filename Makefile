@@ -6,10 +6,11 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETGEN  ?= netgen
 
-.PHONY: all gds mag lef lib verilog views block-netlist block-sim block reports signoff test unit clean
+.PHONY: all gds mag lef lib verilog views block-netlist block-sim block lvs-block reports signoff test unit clean FORCE
 
-all: mag block signoff
+all: mag block lvs-block signoff
 
 # ----------------------------------------------------------------------
 # Built views, all under build/
@@ -54,6 +55,8 @@ BLOCK    ?= build/block
 IVERILOG ?= iverilog -Wall -g2005 -gspecify
 OPENROAD ?= openroad
 THREADS  ?= 2
+STREAM    = $(PYTHON) flow/stream_gds.py --def $(BLOCK)/final.def --lef $(BLOCK)/chelvo_tech.lef build/lef/*.lef \
+            --gds build/gds/*.gds --out $(BLOCK)/final.gds
 
 block-netlist:
 	$(PYTHON) flow/make_block.py --out $(BLOCK)
@@ -71,8 +74,73 @@ block: block-sim lef lib
 	end=$$(date +%s%N); \
 	grep '^pnr:' $(BLOCK)/pnr.log; \
 	echo "block: place and route took $$(( (end - start) / 1000000 )) ms on $(THREADS) threads"
-	$(PYTHON) flow/stream_gds.py --def $(BLOCK)/final.def --lef $(BLOCK)/chelvo_tech.lef build/lef/*.lef \
-	    --gds build/gds/*.gds --out $(BLOCK)/final.gds
+	$(STREAM)
+
+# ----------------------------------------------------------------------
+# Device-level LVS of the routed block
+# ----------------------------------------------------------------------
+
+# Each step is a file target, so a change to a schematic or to the setup
+# reruns netgen and the audit only, and none of them reruns place and
+# route. The audit runs every time.
+
+LVS            ?= build/lvs
+LVS_SCHEMATICS ?= $(sort $(wildcard schematics/*.spice))
+CELL_GDS        = $(wildcard build/gds/chelvo_sc__*.gds)
+
+$(BLOCK)/final.def $(BLOCK)/final.v:
+	@echo "lvs-block: no $@, run make block first"; exit 1
+
+$(BLOCK)/final.gds: $(BLOCK)/final.def $(CELL_GDS)
+	$(STREAM)
+
+$(LVS)/chelvo_block.spice: $(BLOCK)/final.gds flow/lvs_block.tcl
+	mkdir -p $(LVS)/log
+	start=$$(date +%s%N); \
+	BLOCK_GDS=$(BLOCK)/final.gds LVS_DIR=$(LVS) \
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) flow/lvs_block.tcl </dev/null >$(LVS)/log/chelvo_block.log 2>&1 \
+	    || { rm -f $@; tail -n 20 $(LVS)/log/chelvo_block.log; echo "lvs-block: extraction of the block failed"; exit 1; }; \
+	end=$$(date +%s%N); \
+	echo "lvs-block: Magic extracted the block in $$(( (end - start) / 1000000 )) ms"
+
+$(LVS)/alone.done: $(CELL_GDS) flow/lvs_block.tcl
+	rm -rf $(LVS)/alone $@
+	mkdir -p $(LVS)/alone $(LVS)/log
+	start=$$(date +%s%N); \
+	for gds in build/gds/chelvo_sc__*.gds; do \
+	    cell=$$(basename $$gds .gds); \
+	    GDS_DIR=build/gds LVS_DIR=$(LVS) \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) flow/lvs_block.tcl $$cell </dev/null >$(LVS)/log/$$cell.log 2>&1 \
+	        || { tail -n 20 $(LVS)/log/$$cell.log; echo "lvs-block: extraction of $$cell alone failed"; exit 1; }; \
+	done; \
+	end=$$(date +%s%N); \
+	echo "lvs-block: Magic extracted the cells alone in $$(( (end - start) / 1000000 )) ms"
+	touch $@
+
+# The list is rewritten only when it changes, so that dropping a
+# schematic from LVS_SCHEMATICS reruns netgen.
+$(LVS)/schematics.txt: FORCE
+	mkdir -p $(LVS)
+	echo $(LVS_SCHEMATICS) | cmp -s - $@ || echo $(LVS_SCHEMATICS) >$@
+
+$(LVS)/chelvo_block.out: $(LVS)/chelvo_block.spice $(BLOCK)/final.v $(LVS_SCHEMATICS) $(LVS)/schematics.txt \
+                         netgen/chelvo_setup.tcl flow/netgen_block.tcl
+	LVS_LAYOUT=$(LVS)/chelvo_block.spice LVS_SOURCE=$(BLOCK)/final.v LVS_SETUP=netgen/chelvo_setup.tcl \
+	LVS_REPORT=$@ LVS_SCHEMATICS="$(LVS_SCHEMATICS)" \
+	$(NETGEN) -batch source flow/netgen_block.tcl </dev/null >$(LVS)/netgen.log 2>&1 \
+	    || { rm -f $@; tail -n 20 $(LVS)/netgen.log; echo "lvs-block: netgen did not run"; exit 1; }
+	! grep -q 'errors reading the setup file' $(LVS)/netgen.log \
+	    || { rm -f $@; grep '^Error' $(LVS)/netgen.log; echo "lvs-block: netgen skipped part of the setup"; exit 1; }
+	grep '^netgen_block:' $(LVS)/netgen.log
+
+lvs-block: $(LVS)/chelvo_block.spice $(LVS)/alone.done $(LVS)/chelvo_block.out
+	mkdir -p build/reports
+	$(PYTHON) -m chelvo.lvs audit --layout $(LVS)/chelvo_block.spice --alone $(LVS)/alone \
+	    --source $(BLOCK)/final.v --schematics $(LVS_SCHEMATICS) --gds $(BLOCK)/final.gds \
+	    --setup netgen/chelvo_setup.tcl --json $(LVS)/chelvo_block.json --log $(LVS)/netgen.log \
+	    --report build/reports/lvs_audit.txt
+
+FORCE:
 
 # ----------------------------------------------------------------------
 # Committed views, refreshed from build/ when a change needs them

@@ -1,0 +1,532 @@
+# ======================================================================
+# test_lvs_flow.py   Block LVS setup, scripts and make target
+# ======================================================================
+
+import json
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import time
+
+import klayout.db as db
+import pytest
+
+from chelvo import rules
+
+ROOT       = pathlib.Path(__file__).resolve().parent.parent
+CASES      = ROOT / "tests" / "cases"
+SCHEMATICS = ROOT / "schematics"
+SETUP      = ROOT / "netgen" / "chelvo_setup.tcl"
+NETGEN     = ROOT / "flow" / "netgen_block.tcl"
+MAGIC      = ROOT / "flow" / "lvs_block.tcl"
+MAGICRC    = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+TIMEOUT    = 120
+
+RULES = rules.load()
+FETS  = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
+INV   = "chelvo_sc__inv_1"
+TAP   = "chelvo_sc__tap_1"
+FILL  = "chelvo_sc__fill_1"
+PROBE = "chelvo_sc__probe_1"
+
+# Limit of netgen/chelvo_setup.tcl, relative to the mean of the two values
+TOLERANCE = 1e-4
+
+
+def case(name):
+    path = CASES / name
+    assert path.is_file(), f"{path} is missing"
+    return path
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path is not None, f"{name} is not on the PATH"
+    return path
+
+
+def subckt_lines(path):
+    text = re.sub(r"\n\+", " ", pathlib.Path(path).read_text())
+    return [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+
+
+def subckt(path, name):
+    """Ports and body lines of one subcircuit of a SPICE file."""
+    text = re.sub(r"\n\+", " ", pathlib.Path(path).read_text())
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    assert match, f"{path} holds no subcircuit {name}"
+    body = [line for line in match[2].splitlines() if line.strip() and not line.startswith("*")]
+    return match[1].split(), body
+
+
+# ======================================================================
+# Setup
+# ======================================================================
+
+def setup_commands():
+    lines = [line.split("#")[0].strip() for line in SETUP.read_text().splitlines()]
+    return [line for line in lines if line]
+
+
+def test_setup_ignores_and_flattens_no_cell():
+    for line in setup_commands():
+        words = line.split()
+        assert words[0] not in ("ignore", "flatten", "equate"), line
+        assert "ignore" not in words and "flatten" not in words, line
+
+
+def test_setup_describes_both_device_classes():
+    text = SETUP.read_text()
+    for fet in FETS:
+        assert fet in text
+    assert "property parallel none" in setup_commands()
+
+
+# ======================================================================
+# Netgen on the probe block
+# ======================================================================
+
+def run_netgen(tmp_path, layout=None, source=None, schematics=None, setup=SETUP):
+    report = tmp_path / "probe.out"
+    settings = {"LVS_LAYOUT": str(layout or case("lvs_flow_layout.spice")),
+                "LVS_SOURCE": str(source or case("lvs_flow_source.v")),
+                "LVS_SCHEMATICS": " ".join(map(str, schematics or [case("lvs_flow_cells.spice")])),
+                "LVS_SETUP": str(setup), "LVS_REPORT": str(report)}
+    result = subprocess.run([tool("netgen"), "-batch", "source", str(NETGEN)], cwd=tmp_path,
+                            env=os.environ | settings, stdin=subprocess.DEVNULL, capture_output=True,
+                            text=True, timeout=TIMEOUT)
+    return result.returncode, result.stdout + result.stderr, report
+
+
+def verdict(log):
+    found = re.findall(r"^netgen_block: (.*)$", log, re.M)
+    assert len(found) == 1, log[-2000:]
+    return found[0]
+
+
+def changed(tmp_path, name, old, new, count=1):
+    text = case(name).read_text()
+    assert text.count(old) >= count, f"{old} not in {name}"
+    path = tmp_path / name
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def test_probe_block_matches(tmp_path):
+    status, log, report = run_netgen(tmp_path)
+    assert status == 0, log
+    assert verdict(log) == "Circuits match uniquely."
+    assert "errors reading the setup file" not in log
+    assert "No property" not in log
+    assert json.loads(report.with_suffix(".json").read_text())
+
+
+def test_device_less_cells_are_flattened_on_the_source_side_only(tmp_path):
+    # The layout netlist holds no tap, as Magic writes none. Netgen drops
+    # the source's taps by flattening them, and says so in its report only.
+    status, log, report = run_netgen(tmp_path)
+    assert status == 0, log
+    text = report.read_text()
+    assert "Flattening unmatched subcell chelvo_sc__probe_tap in circuit chelvo_block (1)(2 instances)" in text
+    assert "Flattening" not in log
+    assert "probe_tap" not in report.with_suffix(".json").read_text()
+
+
+def test_missing_decap_is_a_mismatch(tmp_path):
+    layout = changed(tmp_path, "lvs_flow_layout.spice",
+                     "Xdecap_2 VGND VGND VPWR VPWR chelvo_sc__probe_decap\n", "")
+    status, log, _ = run_netgen(tmp_path, layout=layout)
+    assert status == 0, log
+    assert verdict(log) == "Netlists do not match."
+
+
+def test_extra_decap_is_a_mismatch(tmp_path):
+    layout = changed(tmp_path, "lvs_flow_layout.spice", "Xdecap_2 VGND VGND VPWR VPWR chelvo_sc__probe_decap\n",
+                     "Xdecap_2 VGND VGND VPWR VPWR chelvo_sc__probe_decap\n"
+                     "Xdecap_3 VGND VGND VPWR VPWR chelvo_sc__probe_decap\n")
+    status, log, _ = run_netgen(tmp_path, layout=layout)
+    assert status == 0, log
+    assert verdict(log) == "Netlists do not match."
+
+
+def scaled(value, factor):
+    return f"{value * factor:.9g}"
+
+
+@pytest.mark.parametrize("factor, errors", [(1 + 1.05 * TOLERANCE, True), (1 - 1.05 * TOLERANCE, True),
+                                            (1 + 0.95 * TOLERANCE, False), (1 - 0.95 * TOLERANCE, False)],
+                         ids=["wider", "narrower", "wider_within", "narrower_within"])
+def test_width_tolerance(tmp_path, factor, errors):
+    cells = changed(tmp_path, "lvs_flow_cells.spice", "w=0.84 ", f"w={scaled(0.84, factor)} ")
+    status, log, report = run_netgen(tmp_path, schematics=[cells])
+    assert status == 0, log
+    expected = "Circuits match uniquely." + (" Property errors in chelvo_sc__probe_inv." if errors else "")
+    assert verdict(log) == expected
+    assert ("properties" in report.with_suffix(".json").read_text()) == errors
+
+
+@pytest.mark.parametrize("factor, errors", [(1 + 1.05 * TOLERANCE, True), (1 - 1.05 * TOLERANCE, True),
+                                            (1 + 0.95 * TOLERANCE, False)],
+                         ids=["longer", "shorter", "longer_within"])
+def test_length_tolerance(tmp_path, factor, errors):
+    cells = changed(tmp_path, "lvs_flow_cells.spice", "w=0.87 l=1", f"w=0.87 l={scaled(1.0, factor)}")
+    status, log, _ = run_netgen(tmp_path, schematics=[cells])
+    assert status == 0, log
+    expected = "Circuits match uniquely." + (" Property errors in chelvo_sc__probe_decap." if errors else "")
+    assert verdict(log) == expected
+
+
+def test_fingers_of_other_length_do_not_add_up(tmp_path):
+    layout = changed(tmp_path, "lvs_flow_layout.spice", "ps=0 w=1.2 l=0.15", "ps=0 w=1.2 l=0.18")
+    status, log, _ = run_netgen(tmp_path, layout=layout)
+    assert status == 0, log
+    assert verdict(log) == "Circuits match uniquely. Property errors in chelvo_sc__probe_inv."
+
+
+def test_wrong_device_variant_is_a_mismatch_without_setup_errors(tmp_path):
+    layout = changed(tmp_path, "lvs_flow_layout.spice", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8",
+                     count=3)
+    status, log, _ = run_netgen(tmp_path, layout=layout)
+    assert status == 0, log
+    assert verdict(log) == ("Subcell(s) failed matching. Failed to match chelvo_sc__probe_inv(0), "
+                            "chelvo_sc__probe_inv(1), chelvo_sc__probe_decap(0), chelvo_sc__probe_decap(1).")
+    assert "errors reading the setup file" not in log
+
+
+def test_netgen_refuses_an_empty_schematic_list(tmp_path):
+    report = tmp_path / "probe.out"
+    settings = {"LVS_LAYOUT": str(case("lvs_flow_layout.spice")), "LVS_SOURCE": str(case("lvs_flow_source.v")),
+                "LVS_SCHEMATICS": "", "LVS_REPORT": str(report)}
+    result = subprocess.run([tool("netgen"), "-batch", "source", str(NETGEN)], cwd=ROOT, env=os.environ | settings,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT)
+    assert result.returncode == 1
+    assert "netgen_block: LVS_SCHEMATICS names no schematic" in result.stderr
+    assert not report.exists()
+
+
+@pytest.mark.parametrize("missing", ["layout", "source", "schematic", "setup"])
+def test_netgen_refuses_a_missing_input(tmp_path, missing):
+    absent = tmp_path / "absent"
+    arguments = {missing: absent} if missing != "schematic" else {"schematics": [absent]}
+    status, log, report = run_netgen(tmp_path, **arguments)
+    assert status == 1
+    assert f"netgen_block: cannot read {absent}" in log
+    assert not report.exists()
+
+
+def test_netgen_refuses_a_layout_without_the_block(tmp_path):
+    layout = changed(tmp_path, "lvs_flow_layout.spice", ".subckt chelvo_block ", ".subckt probe_block ")
+    status, log, report = run_netgen(tmp_path, layout=layout)
+    assert status == 1
+    assert f"netgen_block: {layout} holds no chelvo_block" in log
+    assert not report.exists()
+
+
+# ======================================================================
+# Magic extraction
+# ======================================================================
+
+def run_magic(run, arguments=(), rcfile=True, **settings):
+    run.mkdir(parents=True, exist_ok=True)
+    command = [tool("magic"), "-dnull", "-noconsole"]
+    if rcfile:
+        assert MAGICRC.is_file(), f"no Magic startup file {MAGICRC} (is PDK_ROOT set to the kit?)"
+        command += ["-rcfile", str(MAGICRC)]
+    command += [str(MAGIC), *arguments]
+    result = subprocess.run(command, cwd=ROOT, env=os.environ | settings, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, errors="replace", timeout=TIMEOUT)
+    return result.returncode, result.stdout + result.stderr
+
+
+def alone(gds_dir, run, cell):
+    status, log = run_magic(run, [cell], GDS_DIR=str(gds_dir), LVS_DIR=str(run / "lvs"))
+    return status, log, run / "lvs" / "alone" / f"{cell}.spice"
+
+
+@pytest.mark.parametrize("cell", [TAP, FILL])
+def test_device_less_cell_alone_is_an_empty_subcircuit_with_the_schematic_ports(built, tmp_path, cell):
+    status, log, netlist = alone(built, tmp_path, cell)
+    assert status == 0, log[-2000:]
+    ports, body = subckt(netlist, cell)
+    schematic_ports, schematic_body = subckt(SCHEMATICS / f"{cell}.spice", cell)
+    assert ports == schematic_ports
+    assert body == schematic_body == []
+    assert len(subckt_lines(netlist)) == 1
+
+
+def test_cell_alone_keeps_its_devices(built, tmp_path):
+    status, log, netlist = alone(built, tmp_path, INV)
+    assert status == 0, log[-2000:]
+    ports, body = subckt(netlist, INV)
+    assert ports == subckt(SCHEMATICS / f"{INV}.spice", INV)[0]
+    assert sorted(line.split()[5] for line in body) == sorted(FETS)
+
+
+def probe_cell(path, labels):
+    """A cell of two met1 boxes 1 um apart, with one label on each given box."""
+    layout = db.Layout()
+    layout.dbu = RULES.dbu
+    cell = layout.create_cell(PROBE)
+    met1 = layout.layer(*RULES.layer("met1"))
+    label = layout.layer(*RULES.layer("met1_label"))
+    for index, box in enumerate([db.Box(0, 0, 500, 500), db.Box(1500, 0, 2000, 500)]):
+        cell.shapes(met1).insert(box)
+        if index < len(labels):
+            cell.shapes(label).insert(db.Text(labels[index], db.Trans(box.center().x, box.center().y)))
+    layout.write(str(path / f"{PROBE}.gds"))
+
+
+def test_label_on_two_unconnected_nodes_stops_the_extraction(tmp_path):
+    probe_cell(tmp_path, ["VGND", "VGND"])
+    status, log, netlist = alone(tmp_path, tmp_path / "run", PROBE)
+    assert status == 1
+    assert 'Label "VGND" attached to more than one unconnected node' in log
+    assert f"lvs_block: extraction of {PROBE} gave 2 warnings" in log
+    assert not netlist.exists()
+
+
+def test_cell_without_labels_is_refused(tmp_path):
+    probe_cell(tmp_path, [])
+    status, log, netlist = alone(tmp_path, tmp_path / "run", PROBE)
+    assert status == 1
+    assert f"lvs_block: {PROBE} has no label" in log
+    assert not netlist.exists()
+
+
+def test_missing_cell_gds_is_refused(tmp_path):
+    status, log, netlist = alone(tmp_path, tmp_path / "run", INV)
+    assert status == 1
+    assert f"lvs_block: cannot read {tmp_path / f'{INV}.gds'}" in log
+
+
+def test_missing_block_gds_is_refused(tmp_path):
+    status, log = run_magic(tmp_path, BLOCK_GDS=str(tmp_path / "final.gds"), LVS_DIR=str(tmp_path / "lvs"))
+    assert status == 1
+    assert f"lvs_block: cannot read {tmp_path / 'final.gds'}" in log
+    assert not (tmp_path / "lvs" / "chelvo_block.spice").exists()
+
+
+def test_magic_without_the_kit_is_refused(tmp_path):
+    status, log = run_magic(tmp_path, rcfile=False, BLOCK_GDS=str(tmp_path / "final.gds"))
+    assert status == 1
+    assert "lvs_block: the sky130A tech is not loaded" in log
+
+
+def label_positions(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    index = layout.find_layer(*RULES.layer("met1_label"))
+    top = layout.top_cells()[0]
+    return {text.text.string: (text.text.x, text.text.y) for text in top.shapes(index).each(db.Shapes.STexts)}
+
+
+def probe_block(built, path, bridge):
+    """inv_1 and tap_1 in a row, pads with labels on top, two VGND pads joined by a cell named bridge."""
+    layout = db.Layout()
+    layout.dbu = RULES.dbu
+    for name in (INV, TAP):
+        layout.read(str(built / f"{name}.gds"))
+    met1 = layout.layer(*RULES.layer("met1"))
+    label = layout.layer(*RULES.layer("met1_label"))
+    top = layout.create_cell("chelvo_block")
+    top.insert(db.CellInstArray(layout.cell(INV).cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(layout.cell(TAP).cell_index(), db.Trans(3 * 480, 0)))
+
+    pins = label_positions(built / f"{INV}.gds")
+    pads = [("A", *pins["A"]), ("Y", *pins["Y"]), ("VPWR", 300, 3330), ("VGND", 200, 0), ("VGND", 800, 0)]
+    for name, x, y in pads:
+        top.shapes(met1).insert(db.Box(x - 50, y - 50, x + 50, y + 50))
+        top.shapes(label).insert(db.Text(name, db.Trans(x, y)))
+    joint = layout.create_cell(bridge)
+    joint.shapes(met1).insert(db.Box(200, -30, 800, 30))
+    joint.shapes(label).insert(db.Text("VGND", db.Trans(500, 0)))
+    top.insert(db.CellInstArray(joint.cell_index(), db.Trans(0, 0)))
+
+    gds = path / "final.gds"
+    layout.write(str(gds))
+    return gds
+
+
+def test_block_ports_are_its_labels_and_vias_are_flat(built, tmp_path):
+    gds = probe_block(built, tmp_path, "VIA_probe")
+    status, log = run_magic(tmp_path / "run", BLOCK_GDS=str(gds), LVS_DIR=str(tmp_path / "lvs"))
+    assert status == 0, log[-2000:]
+    netlist = tmp_path / "lvs" / "chelvo_block.spice"
+    ports, body = subckt(netlist, "chelvo_block")
+    assert ports == ["A", "VGND", "VPWR", "Y"]
+    assert [line.split()[-1] for line in body] == [INV]
+    assert [line[1] for line in subckt_lines(netlist)] == [INV, "chelvo_block"]
+
+
+def test_block_label_joined_only_through_a_subcell_stops_the_extraction(built, tmp_path):
+    gds = probe_block(built, tmp_path, "chelvo_sc__probe_bridge")
+    status, log = run_magic(tmp_path / "run", BLOCK_GDS=str(gds), LVS_DIR=str(tmp_path / "lvs"))
+    assert status == 1
+    assert 'Label "VGND" attached to more than one unconnected node' in log
+    assert "lvs_block: extraction of chelvo_block gave 2 warnings" in log
+    assert not (tmp_path / "lvs" / "chelvo_block.spice").exists()
+
+
+def test_block_with_a_foreign_cell_is_refused(built, tmp_path):
+    gds = probe_block(built, tmp_path, "probe_bridge")
+    status, log = run_magic(tmp_path / "run", BLOCK_GDS=str(gds), LVS_DIR=str(tmp_path / "lvs"))
+    assert status == 1
+    assert f"lvs_block: {gds} places probe_bridge, which is neither a library cell nor a via" in log
+
+
+def test_duplicate_ports_fault_repeats_the_supplies_on_the_block_line(built, tmp_path):
+    fault = ROOT / "tests" / "faults" / "duplicate_ports.patch"
+    assert fault.read_text().startswith("Deliberate test bug:")
+    copy = tmp_path / "copy"
+    (copy / "flow").mkdir(parents=True)
+    shutil.copy(MAGIC, copy / "flow" / "lvs_block.tcl")
+    result = subprocess.run([tool("patch"), "-p1", "-i", str(fault)], cwd=copy, capture_output=True, text=True,
+                            timeout=TIMEOUT)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    gds = probe_block(built, tmp_path, "VIA_probe")
+    command = [tool("magic"), "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(copy / "flow" / "lvs_block.tcl")]
+    result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                            errors="replace", timeout=TIMEOUT,
+                            env=os.environ | {"BLOCK_GDS": str(gds), "LVS_DIR": str(tmp_path / "lvs")})
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    ports, _ = subckt(tmp_path / "lvs" / "chelvo_block.spice", "chelvo_block")
+    assert ports == ["A", "VGND", "VGND", "VPWR", "Y"]
+
+
+# ======================================================================
+# Make target
+# ======================================================================
+
+# Stand-ins for Magic, netgen and Python that log each call and write
+# what the real tool would, so that the test sees which steps make runs.
+FAKE_MAGIC = """#!/bin/sh
+for argument; do last=$argument; done
+if [ "$last" = flow/lvs_block.tcl ]; then
+    echo "magic block" >>"$FAKE_CALLS"
+    echo ".subckt chelvo_block" >"$LVS_DIR/chelvo_block.spice"
+else
+    echo "magic $last" >>"$FAKE_CALLS"
+    mkdir -p "$LVS_DIR/alone"
+    echo ".subckt $last" >"$LVS_DIR/alone/$last.spice"
+fi
+"""
+
+FAKE_NETGEN = """#!/bin/sh
+echo "netgen $LVS_SCHEMATICS" >>"$FAKE_CALLS"
+echo "Final result: Circuits match uniquely." >"$LVS_REPORT"
+echo "[]" >"${LVS_REPORT%.out}.json"
+echo "netgen_block: Circuits match uniquely."
+"""
+
+FAKE_PYTHON = """#!/bin/sh
+case "$*" in
+    *stream_gds.py*) echo "stream" >>"$FAKE_CALLS"; touch build/block/final.gds ;;
+    *"chelvo.lvs audit"*) echo "audit" >>"$FAKE_CALLS" ;;
+    *) echo "python $*" >>"$FAKE_CALLS"; exit 1 ;;
+esac
+"""
+
+CELL_NAMES = ["chelvo_sc__inv_1", "chelvo_sc__tap_1"]
+INPUTS = ["flow/lvs_block.tcl", "flow/netgen_block.tcl", "netgen/chelvo_setup.tcl",
+          "schematics/chelvo_sc__inv_1.spice", "schematics/chelvo_sc__tap_1.spice",
+          "build/block/final.def", "build/block/final.v", "build/block/final.gds"] + \
+         [f"build/gds/{cell}.gds" for cell in CELL_NAMES]
+
+
+class Tree:
+    """A copy of the Makefile with empty inputs and fake tools."""
+
+    def __init__(self, path):
+        self.path = path
+        shutil.copy(ROOT / "Makefile", path / "Makefile")
+        for name in INPUTS:
+            (path / name).parent.mkdir(parents=True, exist_ok=True)
+            (path / name).write_text("")
+        self.tools = {}
+        for name, text in [("magic", FAKE_MAGIC), ("netgen", FAKE_NETGEN), ("python", FAKE_PYTHON)]:
+            script = path / "fake" / name
+            script.parent.mkdir(exist_ok=True)
+            script.write_text(text)
+            script.chmod(0o755)
+            self.tools[name] = script
+        self.calls = path / "calls.txt"
+        self.age()
+
+    def age(self):
+        """Every file of the tree of one age, older than a touched input and the outputs of a run."""
+        self.stamp = int(time.time()) - 1000
+        for path in self.path.rglob("*"):
+            if path.is_file():
+                os.utime(path, (self.stamp - 200, self.stamp - 200))
+
+    def touch(self, name):
+        os.utime(self.path / name, (self.stamp, self.stamp))
+
+    def make(self, *arguments):
+        self.calls.write_text("")
+        command = ["make", "-C", str(self.path), "lvs-block", f"MAGIC={self.tools['magic']}",
+                   f"NETGEN={self.tools['netgen']}", f"PYTHON={self.tools['python']}", "MAGICRC=rc", *arguments]
+        result = subprocess.run(command, env=os.environ | {"FAKE_CALLS": str(self.calls)},
+                                capture_output=True, text=True, timeout=TIMEOUT)
+        return result.returncode, result.stdout + result.stderr, self.calls.read_text().splitlines()
+
+
+EXTRACTION = ["magic block", "magic chelvo_sc__inv_1", "magic chelvo_sc__tap_1"]
+ALL_SCHEMATICS = "netgen schematics/chelvo_sc__inv_1.spice schematics/chelvo_sc__tap_1.spice"
+
+
+@pytest.fixture
+def tree(tmp_path):
+    tool("make")
+    tree = Tree(tmp_path)
+    status, log, calls = tree.make()
+    assert status == 0, log
+    assert calls == EXTRACTION + [ALL_SCHEMATICS, "audit"]
+    tree.age()
+    return tree
+
+
+def test_make_runs_only_the_audit_when_nothing_changed(tree):
+    status, log, calls = tree.make()
+    assert status == 0, log
+    assert calls == ["audit"]
+
+
+@pytest.mark.parametrize("name", ["schematics/chelvo_sc__tap_1.spice", "netgen/chelvo_setup.tcl",
+                                  "flow/netgen_block.tcl", "build/block/final.v"])
+def test_make_reruns_netgen_only_after_a_source_side_change(tree, name):
+    tree.touch(name)
+    status, log, calls = tree.make()
+    assert status == 0, log
+    assert calls == [ALL_SCHEMATICS, "audit"]
+
+
+def test_make_reruns_netgen_when_a_schematic_is_dropped(tree):
+    status, log, calls = tree.make("LVS_SCHEMATICS=schematics/chelvo_sc__inv_1.spice")
+    assert status == 0, log
+    assert calls == ["netgen schematics/chelvo_sc__inv_1.spice", "audit"]
+
+
+def test_make_reruns_magic_after_a_change_to_the_extraction_script(tree):
+    tree.touch("flow/lvs_block.tcl")
+    status, log, calls = tree.make()
+    assert status == 0, log
+    assert calls == EXTRACTION + [ALL_SCHEMATICS, "audit"]
+
+
+def test_make_restreams_the_block_after_a_change_to_a_cell_gds(tree):
+    tree.touch("build/gds/chelvo_sc__inv_1.gds")
+    status, log, calls = tree.make()
+    assert status == 0, log
+    assert calls == ["stream"] + EXTRACTION + [ALL_SCHEMATICS, "audit"]
+
+
+def test_make_needs_a_routed_block(tree):
+    (tree.path / "build/block/final.def").unlink()
+    status, log, calls = tree.make()
+    assert status != 0
+    assert "lvs-block: no build/block/final.def, run make block first" in log
+    assert calls == []
