@@ -416,6 +416,10 @@ fi
 
 FAKE_NETGEN = """#!/bin/sh
 echo "netgen $LVS_SCHEMATICS" >>"$FAKE_CALLS"
+if [ -n "$FAKE_SETUP_ERROR" ]; then
+    echo "Error netgen/chelvo_setup.tcl:12 (ignoring), $FAKE_SETUP_ERROR"
+    echo "Warning:  There were errors reading the setup file"
+fi
 echo "Final result: Circuits match uniquely." >"$LVS_REPORT"
 echo "[]" >"${LVS_REPORT%.out}.json"
 echo "netgen_block: Circuits match uniquely."
@@ -465,11 +469,11 @@ class Tree:
     def touch(self, name):
         os.utime(self.path / name, (self.stamp, self.stamp))
 
-    def make(self, *arguments):
+    def make(self, *arguments, **settings):
         self.calls.write_text("")
         command = ["make", "-C", str(self.path), "lvs-block", f"MAGIC={self.tools['magic']}",
                    f"NETGEN={self.tools['netgen']}", f"PYTHON={self.tools['python']}", "MAGICRC=rc", *arguments]
-        result = subprocess.run(command, env=os.environ | {"FAKE_CALLS": str(self.calls)},
+        result = subprocess.run(command, env=os.environ | {"FAKE_CALLS": str(self.calls)} | settings,
                                 capture_output=True, text=True, timeout=TIMEOUT)
         return result.returncode, result.stdout + result.stderr, self.calls.read_text().splitlines()
 
@@ -530,3 +534,13 @@ def test_make_needs_a_routed_block(tree):
     assert status != 0
     assert "lvs-block: no build/block/final.def, run make block first" in log
     assert calls == []
+
+
+def test_make_stops_when_netgen_skips_part_of_the_setup(tree):
+    tree.touch("netgen/chelvo_setup.tcl")
+    status, log, calls = tree.make(FAKE_SETUP_ERROR="invalid command name")
+    assert status != 0
+    assert "lvs-block: netgen skipped part of the setup" in log
+    assert "Error netgen/chelvo_setup.tcl:12 (ignoring), invalid command name" in log
+    assert calls == [ALL_SCHEMATICS]
+    assert not (tree.path / "build/lvs/chelvo_block.out").exists()
