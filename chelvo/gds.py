@@ -2,6 +2,7 @@
 # gds.py   One cell read from its GDS, with its outline
 # ======================================================================
 
+import collections
 import pathlib
 
 import klayout.db as db
@@ -39,3 +40,29 @@ def outline(layout, cell, rules, path=""):
     if region.count() != 1 or not region.is_box():
         raise GdsError(f"{path}: {cell.name} has no single rectangular outline on {OUTLINE}")
     return region.bbox()
+
+
+def placements(path, top):
+    """How often each cell is placed under top, counted through the hierarchy
+    and through arrays."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise GdsError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0] if str(error) else "unreadable"
+        raise GdsError(f"{path}: cannot read GDS ({reason})") from None
+    if layout.cell(top) is None:
+        raise GdsError(f"{path}: no top cell {top} in the GDS")
+
+    times = {layout.cell(top).cell_index(): 1}
+    for index in layout.each_cell_top_down():
+        if index not in times:
+            continue
+        for instance in layout.cell(index).each_inst():
+            child = instance.cell_index
+            times[child] = times.get(child, 0) + times[index] * instance.size()
+    del times[layout.cell(top).cell_index()]
+    return collections.Counter({layout.cell(index).name: count for index, count in times.items()})

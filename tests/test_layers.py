@@ -15,7 +15,7 @@ LAYERS = (
     ("chelvo.primitives", "chelvo.gds"),
     ("chelvo.cells",),
     ("chelvo.characterise",),
-    ("chelvo.views", "chelvo.redundancy", "chelvo.spacing"),
+    ("chelvo.views", "chelvo.redundancy", "chelvo.spacing", "chelvo.lvs"),
     ("chelvo.__main__",),
 )
 

@@ -1,0 +1,707 @@
+# ======================================================================
+# test_lvs.py   Tests of the audit of the block's device-level LVS
+# ======================================================================
+
+import json
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from chelvo import gds, lvs
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
+
+TOP  = "chelvo_block"
+INV  = "chelvo_sc__inv_1"
+TAP  = "chelvo_sc__tap_1"
+FILL = "chelvo_sc__fill_1"
+
+HVT = "sky130_fd_pr__pfet_01v8_hvt"
+SVT = "sky130_fd_pr__pfet_01v8"
+
+# Two inverters, two taps and a fill; the taps and the fill are device-less
+PLACED = {INV: 2, TAP: 2, FILL: 1}
+
+
+# ======================================================================
+# Cases
+# ======================================================================
+
+def write_gds(path, placed=PLACED, array=(), top=TOP):
+    """A block GDS with each cell placed count times; cells in array are placed as one array."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    block = layout.create_cell(top)
+    for name, count in placed.items():
+        cell = layout.create_cell(name)
+        cell.shapes(layout.layer(235, 4)).insert(db.Box(0, 0, 460, 2720))
+        if name in array:
+            block.insert(db.CellInstArray(cell.cell_index(), db.Trans(), db.Vector(460, 0), db.Vector(0, 2720),
+                                          count, 1))
+            continue
+        for index in range(count):
+            block.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(index * 1000, 0))))
+    layout.write(str(path))
+    return path
+
+
+class Case:
+    """The clean audit case copied to a folder, to be edited there."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.layout = folder / "layout.spice"
+        self.alone = folder / "alone"
+        self.source = folder / "source.v"
+        self.schematics = folder / "schematics.spice"
+        self.gds = folder / "block.gds"
+        self.setup = folder / "setup.tcl"
+        self.json = folder / "netgen.json"
+        self.log = folder / "netgen.log"
+        shutil.copy(CASES / "lvs_layout.spice", self.layout)
+        shutil.copytree(CASES / "lvs_alone", self.alone)
+        shutil.copy(CASES / "lvs_source.v", self.source)
+        shutil.copy(CASES / "lvs_schematics.spice", self.schematics)
+        shutil.copy(CASES / "lvs_setup.tcl", self.setup)
+        shutil.copy(CASES / "lvs_netgen.json", self.json)
+        shutil.copy(CASES / "lvs_netgen_log.txt", self.log)
+        write_gds(self.gds)
+
+    def edit(self, path, old, new):
+        text = path.read_text()
+        assert text.count(old) == 1, f"{old!r} is not in {path.name} exactly once"
+        path.write_text(text.replace(old, new))
+
+    def edit_json(self, change):
+        entries = json.loads(self.json.read_text())
+        change({entry["name"][0]: entry for entry in entries if "name" in entry})
+        self.json.write_text(json.dumps(entries))
+
+    def arguments(self):
+        return ["--layout", self.layout, "--alone", self.alone, "--source", self.source,
+                "--schematics", self.schematics, "--gds", self.gds, "--setup", self.setup,
+                "--json", self.json, "--log", self.log, "--report", self.folder / "audit.txt"]
+
+    def inputs(self):
+        return lvs.read_inputs(self.layout, self.alone, self.source, [self.schematics], self.gds,
+                               self.setup, self.json, self.log)
+
+    def findings(self):
+        return lvs.audit(self.inputs(), self.setup)
+
+
+@pytest.fixture
+def case(tmp_path):
+    return Case(tmp_path)
+
+
+def rules(findings):
+    return sorted({(finding.rule, finding.cell) for finding in findings})
+
+
+def command(*arguments):
+    return subprocess.run([sys.executable, "-m", "chelvo.lvs", "audit", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def run_netgen(case, schematics=None):
+    """netgen on the case as the block flow runs it: layout as circuit 1, Verilog and schematics as 2."""
+    # Fail rather than skip, so a CI image without netgen cannot pass
+    assert shutil.which("netgen"), "netgen is not on PATH"
+    schematics = schematics or [case.schematics]
+    reads = "\n".join(f"readnet spice {path.name} $source" for path in schematics)
+    (case.folder / "run.tcl").write_text(
+        f"set layout [readnet spice {case.layout.name}]\n"
+        f"set source [readnet verilog {case.source.name}]\n"
+        f"{reads}\n"
+        f'lvs "$layout {TOP}" "$source {TOP}" {case.setup.name} comparison.txt -json\n')
+    result = subprocess.run(["netgen", "-batch", "source", "run.tcl"], cwd=case.folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    case.log.write_text(result.stdout)
+    shutil.copy(case.folder / "comparison.json", case.json)
+
+
+# ======================================================================
+# The clean case
+# ======================================================================
+
+def test_clean_case_passes(case):
+    assert case.findings() == []
+
+
+def test_clean_case_report(case):
+    result = command(*case.arguments())
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.count("\n") == 1 and "pass" in result.stdout
+    text = (case.folder / "audit.txt").read_text()
+    assert text.splitlines()[0] == "Generated by python3 -m chelvo.lvs audit. Do not edit."
+    rows = [line.split() for line in text.splitlines()]
+    assert [TAP, "2", "2", "GDS", "hierarchy"] in rows
+    assert [FILL, "1", "1", "GDS", "hierarchy"] in rows
+    assert [INV, "2", "2", "netlist"] in rows
+    assert [INV, HVT, "1", "1"] in rows
+    assert [TAP, "VGND", "VPWR", "VGND", "VPWR"] in rows
+    assert ["permute", "2"] in rows and ["foreach", "2"] in rows
+    assert "Final result: Circuits match uniquely." in text
+    assert ["Devices", "2", "2"] in rows and ["Nets", "5", "5"] in rows
+    assert text.splitlines()[-1] == "Result: PASS, 0 findings"
+
+
+def test_report_is_the_same_on_a_second_run(case):
+    first = command(*case.arguments())
+    text = (case.folder / "audit.txt").read_bytes()
+    second = command(*case.arguments())
+    assert first.returncode == second.returncode == 0
+    assert (case.folder / "audit.txt").read_bytes() == text
+
+
+def test_committed_netgen_outputs_are_netgens_own(case):
+    """The committed JSON and log are what netgen writes for the clean case."""
+    committed = json.loads(case.json.read_text())
+    verdict = lvs.read_log(case.log).verdict
+    run_netgen(case)
+    assert json.loads(case.json.read_text()) == committed
+    assert lvs.read_log(case.log).verdict == verdict == "Circuits match uniquely."
+    assert case.findings() == []
+
+
+# ======================================================================
+# Rule 1: subcircuit sides
+# ======================================================================
+
+def test_ports_in_another_order_pass(case):
+    case.edit(case.layout, f".subckt {INV} A VGND VNB VPB VPWR Y", f".subckt {INV} Y VPWR VPB VNB VGND A")
+    case.edit(case.alone / f"{TAP}.spice", f".subckt {TAP} VGND VPWR", f".subckt {TAP} VPWR VGND")
+    assert case.findings() == []
+
+
+def test_ports_with_other_names_fail(case):
+    case.edit(case.layout, f".subckt {INV} A VGND VNB VPB VPWR Y", f".subckt {INV} A VGND VNB VPB VPWR Z")
+    case.edit(case.alone / f"{TAP}.spice", f".subckt {TAP} VGND VPWR", f".subckt {TAP} VGND VDD")
+    found = case.findings()
+    assert rules(found) == [(1, INV), (1, TAP)]
+    assert all("ports differ by name" in finding.detail for finding in found)
+
+
+@pytest.mark.parametrize("side", ["schematic", "alone"])
+@pytest.mark.parametrize("ports", ["VGND VNB VPB VPWR", "VGND VPB VPWR"], ids=["well ports", "one more"])
+def test_tap_with_unequal_port_counts_fails(case, side, ports):
+    # A tap with separate well ports against one that ties them inside
+    path = case.schematics if side == "schematic" else case.alone / f"{TAP}.spice"
+    case.edit(path, f".subckt {TAP} VGND VPWR", f".subckt {TAP} {ports}")
+    found = case.findings()
+    assert rules(found) == [(1, TAP)]
+    more = len(ports.split())
+    counts = (f"{more} ports in the schematic against 2" if side == "schematic" else
+              f"2 ports in the schematic against {more}")
+    assert counts in found[0].detail
+
+
+def test_schematic_port_not_connected_in_source_passes(case):
+    case.edit(case.source, ".Y(Y));", ".Y());")
+    assert case.findings() == []
+
+
+def test_source_pin_missing_from_schematic_fails(case):
+    case.edit(case.source, "chelvo_sc__tap_1 TAP_0 (.VGND(VGND),", "chelvo_sc__tap_1 TAP_0 (.VGND(VGND), .VPB(VPWR),")
+    found = case.findings()
+    assert rules(found) == [(1, TAP)] and "VPB, which the schematic lacks" in found[0].detail
+
+
+@pytest.mark.parametrize("side", ["source", "layout"])
+def test_fill_missing_on_one_side_fails(case, side):
+    if side == "source":
+        case.edit(case.schematics, f".subckt {FILL} VGND VNB VPB VPWR\n.ends\n", "")
+    else:
+        (case.alone / f"{FILL}.spice").unlink()
+    found = case.findings()
+    assert rules(found) == [(1, FILL)]
+    assert f"missing on the {side} side" in found[0].detail
+
+
+def test_cell_missing_on_both_sides_fails(case):
+    case.edit(case.schematics, f".subckt {FILL} VGND VNB VPB VPWR\n.ends\n", "")
+    (case.alone / f"{FILL}.spice").unlink()
+    found = case.findings()
+    assert rules(found) == [(1, FILL)] and "two placeholders" in found[0].detail
+
+
+def test_alone_extraction_without_subcircuit_fails(case):
+    # Magic writes no .subckt for a cell that has neither ports nor devices
+    (case.alone / f"{TAP}.spice").write_text(f"* NGSPICE file created from {TAP}.ext\n\n.end\n")
+    found = case.findings()
+    assert rules(found) == [(1, TAP)] and "missing on the layout side" in found[0].detail
+
+
+def test_inverter_missing_from_layout_netlist_fails(case):
+    case.edit(case.layout, "X0 Y A VGND VNB", "XX")
+    text = case.layout.read_text()
+    start, end = text.index(f".subckt {INV}"), text.index(".ends") + len(".ends")
+    case.layout.write_text(text[:start] + text[end:])
+    found = case.findings()
+    assert (1, INV) in rules(found)
+    assert any("missing on the layout side: not in the layout netlist" in finding.detail for finding in found)
+
+
+@pytest.mark.parametrize("side", ["layout", "source"])
+def test_empty_on_one_side_fails(case, side):
+    if side == "layout":
+        case.edit(case.layout, "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.18525 pd=1.87 as=0.18525 ps=1.87 "
+                               "w=0.65 l=0.15\n", "")
+        case.edit(case.layout, f"X1 Y A VPWR VPB {HVT} ad=0.342 pd=2.97 as=0.342 ps=2.97 w=1.2 l=0.15\n", "")
+        cell, empty = INV, "layout netlist"
+    else:
+        case.edit(case.alone / f"{TAP}.spice", f".subckt {TAP} VGND VPWR\n",
+                  f".subckt {TAP} VGND VPWR\nX0 VGND VPWR VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=1\n")
+        cell, empty = TAP, "schematic"
+    found = [finding for finding in case.findings() if finding.rule == 1]
+    assert rules(found) == [(1, cell)]
+    assert f"empty on one side only: no element in the {empty}" in found[0].detail
+
+
+@pytest.mark.parametrize("side", ["source", "layout"])
+def test_top_port_on_one_side_fails(case, side):
+    if side == "source":
+        case.edit(case.source, "module chelvo_block (A,", "module chelvo_block (A, B,")
+        case.edit(case.source, " input A;", " input A;\n input B;")
+    else:
+        case.edit(case.layout, ".subckt chelvo_block A VGND VPWR Y", ".subckt chelvo_block A B VGND VPWR Y")
+    found = case.findings()
+    assert rules(found) == [(1, TOP)]
+    assert f"{side} only: B" in found[0].detail
+
+
+def test_bus_ports_are_read_bit_by_bit(tmp_path):
+    path = tmp_path / "bus.v"
+    path.write_text("module top (a, y);\n input [1:0] a;\n output [0:2] y;\n\n"
+                    " chelvo_sc__inv_1 first (.A(a[0]), .Y(y[2]));\n"
+                    " chelvo_sc__inv_1 second (.A(a[1]), .Y());\nendmodule\n")
+    module = lvs.read_verilog(path)
+    assert module.ports == ["a[1]", "a[0]", "y[0]", "y[1]", "y[2]"]
+    assert [(instance.master, instance.pins) for instance in module.instances] == [(INV, ("A", "Y"))] * 2
+
+
+def channel_log(name):
+    """A fixture's lines after its citation."""
+    lines = (FIXTURES / name).read_text().splitlines()
+    assert lines[0][2:].startswith("SKY130 LVS channel log, July to December 2020, entry of ")
+    return lines[1:]
+
+
+def test_channel_log_of_614_against_612_pins_fails(tmp_path):
+    path = tmp_path / "netgen.log"
+    path.write_text("\n".join(channel_log("lvs_channel_2020-11-27_netgen.txt")) + "\n")
+    log = lvs.read_log(path)
+    assert log.verdict == "Circuits match uniquely."
+    found = lvs.check_contents(log)
+    assert rules(found) == [(1, "user_proj_example"), (1, "user_project_wrapper")]
+    details = {finding.cell: finding.detail for finding in found}
+    assert "0 nets and 614 disconnected pins in the layout against 0 nets and 0 in the source" \
+        in details["user_proj_example"]
+    assert "614 nets and 32 disconnected pins in the layout against 612 nets and 32" \
+        in details["user_project_wrapper"]
+
+
+@pytest.mark.parametrize("nets", [(5, 6), (6, 5)], ids=["more in source", "more in layout"])
+def test_log_contents_with_unequal_nets_fail(case, nets):
+    text = case.log.read_text().split("\n")
+    blocks = [index for index, line in enumerate(text) if line.startswith("Contents of circuit")]
+    top = [index for index in blocks if TOP in text[index]]
+    for index, count in zip(top, nets):
+        net_line = next(number for number in range(index, len(text)) if text[number].startswith("Circuit contains"))
+        text[net_line] = f"Circuit contains {count} nets."
+    case.log.write_text("\n".join(text))
+    assert rules(case.findings()) == [(1, TOP)]
+
+
+def test_log_contents_of_one_side_only_fail(case):
+    text = case.log.read_text()
+    case.log.write_text(text.replace("Contents of circuit 2:  Circuit: 'chelvo_sc__inv_1'", "", 1))
+    found = case.findings()
+    assert rules(found) == [(1, INV)] and "for the layout only" in found[0].detail
+
+
+# ======================================================================
+# Rule 2: repeated names on a .subckt line
+# ======================================================================
+
+@pytest.mark.parametrize("where", ["layout", "alone", "schematic"])
+def test_repeated_port_fails(case, where):
+    path, old = {"layout": (case.layout, f".subckt {INV} A VGND VNB VPB VPWR Y"),
+                 "alone": (case.alone / f"{TAP}.spice", f".subckt {TAP} VGND VPWR"),
+                 "schematic": (case.schematics, f".subckt {FILL} VGND VNB VPB VPWR")}[where]
+    case.edit(path, old, old + " VGND")
+    found = [finding for finding in case.findings() if finding.rule == 2]
+    assert len(found) == 1 and found[0].detail.startswith("VGND more than once") and path.name in found[0].detail
+
+
+def test_channel_log_subcircuit_with_repeated_supplies_fails(tmp_path):
+    # The excerpt holds the log author's elision ("...") in place of two
+    # lines of data ports, which is no SPICE line and is left out here, and
+    # ends at the .subckt line, so .ends is added to close it.
+    lines = [line for line in channel_log("lvs_channel_2020-11-30_subckt.spice") if line != "..."]
+    path = tmp_path / "DFFRAM.spice"
+    path.write_text("\n".join(lines + [".ends"]) + "\n")
+    subcircuits = lvs.read_spice(path)
+    ports = subcircuits["DFFRAM"].ports
+    assert (ports.count("VPWR"), ports.count("VGND")) == (4, 5)
+    inputs = lvs.Inputs(layout=subcircuits, alone={}, source=lvs.Module("top", [], [], ""), schematics={},
+                        placements=None, setup=[], netgen=[], log=None, files={})
+    found = lvs.check_repeats(inputs)
+    assert rules(found) == [(2, "DFFRAM")] and found[0].detail.startswith("VGND VPWR more than once")
+
+
+# ======================================================================
+# Rule 3: M cards and model names
+# ======================================================================
+
+@pytest.mark.parametrize("where", ["layout", "schematic"])
+def test_m_card_fails(case, where):
+    if where == "layout":
+        case.edit(case.layout, "X0 Y A VGND VNB", "M0 Y A VGND VNB")
+    else:
+        case.edit(case.schematics, "XMN Y A VGND VNB", "MN Y A VGND VNB")
+    found = case.findings()
+    assert rules(found) == [(3, INV)] and "M card" in found[0].detail
+
+
+@pytest.mark.parametrize("where", ["layout", "schematic"])
+@pytest.mark.parametrize("model", ["nfet_01v8", "sky130_nfet_01v8"])
+def test_model_without_prefix_fails(case, where, model):
+    path, old = ((case.layout, "VNB sky130_fd_pr__nfet_01v8 ad") if where == "layout"
+                 else (case.schematics, "VNB sky130_fd_pr__nfet_01v8 w"))
+    case.edit(path, old, old.replace("sky130_fd_pr__nfet_01v8", model))
+    found = case.findings()
+    assert (3, INV) in rules(found)
+    assert any(f"model {model}, which lacks" in finding.detail for finding in found)
+
+
+# ======================================================================
+# Rule 4: ignored and flattened cells
+# ======================================================================
+
+# The case's setup has 15 lines, so an added command starts on line 16
+@pytest.mark.parametrize("line, cell, number", [
+    (f'ignore class "-circuit2 {TAP}"', TAP, 16),
+    (f'ignore class "-circuit1 {FILL}"', FILL, 16),
+    (f"flatten class {INV}", INV, 16),
+    ("foreach cell $cells2 {\n    ignore class \"-circuit2 $cell\"\n}", "$cell", 17),
+    (f"if {{1}} {{\n    permute default\n}} else {{\n    flatten class \"-circuit1 {TAP}\"\n}}", TAP, 19),
+    ("source other_setup.tcl", TOP, 16),
+])
+def test_setup_that_drops_a_library_cell_fails(case, line, cell, number):
+    assert len(case.setup.read_text().splitlines()) == 15
+    case.setup.write_text(case.setup.read_text() + line + "\n")
+    found = case.findings()
+    assert rules(found) == [(4, cell)] and found[0].detail.endswith(f"setup.tcl line {number})")
+
+
+def test_setup_ignoring_another_class_passes(case):
+    case.setup.write_text(case.setup.read_text() + 'ignore class "-circuit1 sky130_fd_pr__cap_mim_m3_1"\n')
+    assert case.findings() == []
+
+
+@pytest.mark.parametrize("line, found", [
+    (f"Flattening instances of {INV} in file layout.spice", [(4, INV)]),
+    (f"Class '{TAP}' instanced in input but is being ignored.", [(4, TAP)]),
+    (f"Class '{FILL}' has no pins and so will be ignored.", [(4, FILL)]),
+    (f"Will not flatten instances of {INV} in file layout.spice", []),
+])
+def test_log_line_of_a_dropped_cell(case, line, found):
+    case.log.write_text(case.log.read_text().replace("Comparison output logged", line + "\nComparison output logged"))
+    assert rules(case.findings()) == found
+
+
+def test_netgen_flattening_an_inverter_fails(case):
+    case.setup.write_text(case.setup.read_text() + f'flatten class "-circuit1 {INV}"\n')
+    run_netgen(case)
+    found = case.findings()
+    assert (4, INV) in rules(found)
+    assert any(f"Flattening instances of {INV}" in finding.detail for finding in found)
+
+
+# ======================================================================
+# Rule 5: device models per cell
+# ======================================================================
+
+@pytest.mark.parametrize("side", ["layout", "source"])
+def test_pfet_variant_differs(case, side):
+    path = case.layout if side == "layout" else case.schematics
+    case.edit(path, HVT, SVT)
+    found = case.findings()
+    assert rules(found) == [(5, INV)]
+    layout, source = (1, 0) if side == "layout" else (0, 1)
+    assert f"{SVT} {layout} in the layout, {source} in the source" in found[0].detail
+
+
+@pytest.mark.parametrize("side", ["layout", "source"])
+def test_extra_pfet_on_one_side_fails(case, side):
+    if side == "layout":
+        case.edit(case.layout, "X1 Y A VPWR VPB", f"X2 Y A VPWR VPB {HVT} w=1.2 l=0.15\nX1 Y A VPWR VPB")
+    else:
+        case.edit(case.schematics, "XMP Y A VPWR VPB", f"XMQ Y A VPWR VPB {HVT} w=1.2 l=0.15\nXMP Y A VPWR VPB")
+    found = case.findings()
+    assert rules(found) == [(5, INV)]
+    counts = "2 in the layout, 1 in the source" if side == "layout" else "1 in the layout, 2 in the source"
+    assert f"{HVT} {counts}" in found[0].detail
+
+
+def test_device_in_the_layout_top_fails(case):
+    device = "X9 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=1"
+    case.edit(case.layout, "Xchelvo_sc__inv_1_1", f"{device}\nXchelvo_sc__inv_1_1")
+    assert rules(case.findings()) == [(5, TOP)]
+
+
+def test_netgen_pfet_variant_fails_two_rules(case):
+    case.edit(case.layout, HVT, SVT)
+    run_netgen(case)
+    found = case.findings()
+    assert {(5, INV), (7, INV), (7, TOP)} <= set(rules(found))
+    assert any("final result is 'Netlists do not match.'" in finding.detail for finding in found)
+
+
+# ======================================================================
+# Rule 6: instances per master
+# ======================================================================
+
+@pytest.mark.parametrize("side", ["layout", "source"])
+def test_extra_inverter_on_one_side_fails(case, side):
+    if side == "layout":
+        case.edit(case.layout, "Xchelvo_sc__inv_1_1", "Xchelvo_sc__inv_1_2 Y VGND VGND VPWR VPWR n2 "
+                                                      "chelvo_sc__inv_1\nXchelvo_sc__inv_1_1")
+    else:
+        case.edit(case.source, "endmodule", " chelvo_sc__inv_1 third (.A(Y), .VGND(VGND), .VNB(VGND), "
+                                            ".VPB(VPWR), .VPWR(VPWR), .Y());\nendmodule")
+    found = case.findings()
+    assert rules(found) == [(6, INV)]
+    counts = "2 in the source, 3 in the layout" if side == "layout" else "3 in the source, 2 in the layout"
+    assert found[0].detail == f"{counts} (netlist)"
+
+
+@pytest.mark.parametrize("taps, counts", [(1, "2 in the source, 1"), (3, "2 in the source, 3")],
+                         ids=["tap removed", "tap added"])
+def test_tap_count_from_gds_differs(case, taps, counts):
+    # The layout netlist is the same for any number of taps; only the GDS shows them
+    write_gds(case.gds, {INV: 2, TAP: taps, FILL: 1})
+    found = case.findings()
+    assert rules(found) == [(6, TAP)]
+    assert found[0].detail == f"{counts} in the layout (GDS hierarchy)"
+
+
+def test_tap_dropped_from_source_fails(case):
+    case.edit(case.source, " chelvo_sc__tap_1 TAP_1 (.VGND(VGND),\n    .VPWR(VPWR));\n", "")
+    found = case.findings()
+    assert rules(found) == [(6, TAP)] and found[0].detail == "1 in the source, 2 in the layout (GDS hierarchy)"
+
+
+def test_gds_array_counts_each_placement(case):
+    write_gds(case.gds, array={TAP})
+    assert case.findings() == []
+
+
+def test_nested_placements_are_multiplied(tmp_path):
+    layout = db.Layout()
+    top, row, tap = layout.create_cell(TOP), layout.create_cell("row"), layout.create_cell(TAP)
+    tap.shapes(layout.layer(235, 4)).insert(db.Box(0, 0, 460, 2720))
+    for index in range(3):
+        row.insert(db.CellInstArray(tap.cell_index(), db.Trans(db.Point(index * 460, 0))))
+    top.insert(db.CellInstArray(row.cell_index(), db.Trans(), db.Vector(0, 2720), db.Vector(2000, 0), 2, 1))
+    path = tmp_path / "nested.gds"
+    layout.write(str(path))
+    assert gds.placements(path, TOP) == {"row": 2, TAP: 6}
+
+
+def test_fill_only_in_gds_fails(case):
+    write_gds(case.gds, {INV: 2, TAP: 2, FILL: 1, "chelvo_sc__fill_2": 1})
+    found = case.findings()
+    assert rules(found) == [(6, "chelvo_sc__fill_2")]
+
+
+# ======================================================================
+# Rule 7: netgen's own report
+# ======================================================================
+
+@pytest.mark.parametrize("nets", [[5, 6], [6, 5]], ids=["more in source", "more in layout"])
+def test_json_nets_differ(case, nets):
+    case.edit_json(lambda cells: cells[TOP].update(nets=nets))
+    found = case.findings()
+    assert rules(found) == [(7, TOP)] and f"{nets[0]} nets in the layout against {nets[1]}" in found[0].detail
+
+
+@pytest.mark.parametrize("counts", [(2, 1), (1, 2)], ids=["more in layout", "more in source"])
+def test_json_devices_differ(case, counts):
+    case.edit_json(lambda cells: cells[TOP].update(devices=[[[INV, counts[0]]], [[INV, counts[1]]]]))
+    found = case.findings()
+    assert rules(found) == [(7, TOP)] and f"{INV} {counts[0]} against {counts[1]}" in found[0].detail
+
+
+@pytest.mark.parametrize("key, value", [
+    ("badnets", [[[["n1", [[INV, "A", 1]]]], [["n1", [[INV, "Y", 1]]]]]]),
+    ("badelements", [[[["first", [["A", 1]]]], [["(no matching instance)", [["", 0]]]]]]),
+    ("properties", [[[f"{HVT}:1", [["w", "1.0"]]], [f"{HVT}:MP", [["w", "1.2"]]]]]),
+    ("pins", [["VGND", "VPWR", "A", "Z"], ["VGND", "VPWR", "A", "(no matching pin)"]]),
+    ("pins", [["VGND", "VPWR", "A", "Y"], ["VGND", "VPWR", "A"]]),
+])
+def test_json_mismatch_fails(case, key, value):
+    case.edit_json(lambda cells: cells[TOP].update({key: value}))
+    found = case.findings()
+    assert rules(found) == [(7, TOP)] and f"JSON {key}" in found[0].detail
+
+
+@pytest.mark.parametrize("verdict", ["Netlists do not match.", "Top level cell failed pin matching.",
+                                     "Circuits match uniquely with port errors."])
+def test_log_verdict_other_than_a_match_fails(case, verdict):
+    case.edit(case.log, "Final result: \nCircuits match uniquely.", f"Final result: \n{verdict}")
+    found = case.findings()
+    assert rules(found) == [(7, TOP)] and verdict in found[0].detail
+
+
+def test_log_verdict_with_symmetries_passes(case):
+    case.edit(case.log, "Final result: \nCircuits match uniquely.", "Final result: \nCircuits match with 2 symmetries.")
+    assert case.findings() == []
+
+
+def test_setup_error_in_log_fails(case):
+    case.edit(case.log, "Comparison output logged", "Error setup.tcl:10 (ignoring), \nComparison output logged")
+    assert rules(case.findings()) == [(7, TOP)]
+
+
+def test_netgen_property_error_fails(case):
+    case.edit(case.layout, "w=1.2", "w=1.0")
+    run_netgen(case)
+    found = case.findings()
+    assert rules(found) == [(7, INV)] and "property errors" in found[0].detail
+
+
+def test_netgen_without_tap_schematic_fails(case):
+    # netgen makes a Verilog placeholder for tap_1 and compares it with
+    # nothing on the layout side
+    schematics = case.folder / "no_tap.spice"
+    schematics.write_text(case.schematics.read_text().replace(f".subckt {TAP} VGND VPWR\n.ends\n", ""))
+    run_netgen(case, [schematics])
+    case.schematics = schematics
+    found = case.findings()
+    assert {(1, TAP), (7, TOP)} <= set(rules(found))
+    assert any("netgen made a placeholder" in finding.detail for finding in found)
+
+
+def test_netgen_drops_empty_taps_silently(case):
+    # The reason for rule 6: netgen's verdict on a layout short of a tap is a match
+    write_gds(case.gds, {INV: 2, TAP: 1, FILL: 1})
+    run_netgen(case)
+    assert lvs.read_log(case.log).verdict == "Circuits match uniquely."
+    assert rules(case.findings()) == [(6, TAP)]
+
+
+# ======================================================================
+# Missing and garbled inputs
+# ======================================================================
+
+def remove(path):
+    if path.is_dir():
+        shutil.rmtree(path)
+    else:
+        path.unlink()
+
+
+def empty_folder(path):
+    for item in path.iterdir():
+        item.unlink()
+
+
+GARBLED = {
+    "layout line": ("layout", lambda case: case.edit(case.layout, "X0 Y A", "R0 Y A"), "cannot read"),
+    "layout no ends": ("layout", lambda case: case.layout.write_text(
+        case.layout.read_text().rsplit(".ends", 1)[0]), "has no .ends"),
+    "layout no top": ("layout", lambda case: case.edit(case.layout, ".subckt chelvo_block", ".subckt other"),
+                      "no subcircuit for the top"),
+    "layout parameter": ("layout", lambda case: case.edit(case.layout, "w=0.65 l=0.15", "w=0.65 0.15"),
+                         "cannot read element"),
+    "alone line": ("alone", lambda case: case.edit(case.alone / f"{TAP}.spice", ".ends", "ends"), "cannot read"),
+    "alone none": ("alone", lambda case: empty_folder(case.alone), "no alone extraction"),
+    "source statement": ("source", lambda case: case.edit(case.source, "(.A(n1),", "(.A(n1)"), "expected"),
+    "source character": ("source", lambda case: case.edit(case.source, "wire n1;", "wire n1 @;"), "unexpected"),
+    "source port": ("source", lambda case: case.edit(case.source, " output Y;\n", ""), "no direction"),
+    "source two modules": ("source", lambda case: case.source.write_text(
+        case.source.read_text() + "module other ();\nendmodule\n"), "2 modules"),
+    "source cut short": ("source", lambda case: case.source.write_text(
+        case.source.read_text().split("endmodule")[0]), "file ends"),
+    "schematic card": ("schematic", lambda case: case.edit(case.schematics, "XMN Y A", "CMN Y A"), "cannot read"),
+    "schematic twice": ("schematic", lambda case: case.schematics.write_text(
+        case.schematics.read_text() + f".subckt {TAP} VGND VPWR\n.ends\n"), "defined twice"),
+    "gds bytes": ("gds", lambda case: case.gds.write_text("not a GDS\n"), "cannot read GDS"),
+    "gds empty": ("gds", lambda case: case.gds.write_bytes(b""), "cannot read GDS"),
+    "gds no top": ("gds", lambda case: write_gds(case.gds, top="other"), "no top cell chelvo_block"),
+    "setup brace": ("setup", lambda case: case.setup.write_text(case.setup.read_text() + "foreach x {a b} {\n"),
+                    "unbalanced"),
+    "json text": ("json", lambda case: case.json.write_text("[{\"name\": "), "not JSON"),
+    "json fields": ("json", lambda case: case.edit_json(lambda cells: cells[INV].pop("nets")), "lacks nets"),
+    "json no top": ("json", lambda case: case.edit_json(lambda cells: cells[TOP].update(name=["x", "x"])),
+                    "no circuit pair for the top"),
+    "json devices": ("json", lambda case: case.edit_json(lambda cells: cells[TOP].update(devices=[1, 2])),
+                     "not model and count pairs"),
+    "log no result": ("log", lambda case: case.log.write_text(
+        case.log.read_text().split("Final result")[0]), "no final result"),
+}
+
+
+def path_of(case, kind):
+    return {"layout": case.layout, "alone": case.alone, "source": case.source, "schematic": case.schematics,
+            "gds": case.gds, "setup": case.setup, "json": case.json, "log": case.log}[kind]
+
+
+@pytest.mark.parametrize("kind", ["layout", "alone", "source", "schematic", "gds", "setup", "json", "log"])
+def test_missing_input_fails(case, kind):
+    path = path_of(case, kind)
+    remove(path)
+    with pytest.raises(lvs.LvsError, match=str(path)):
+        case.inputs()
+
+
+@pytest.mark.parametrize("kind", ["layout", "source", "schematic", "setup", "json", "log"])
+def test_empty_input_fails(case, kind):
+    path = path_of(case, kind)
+    path.write_text("\n")
+    with pytest.raises(lvs.LvsError, match=f"{path}: empty"):
+        case.inputs()
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_garbled_input_fails(case, name):
+    kind, garble, message = GARBLED[name]
+    garble(case)
+    path = path_of(case, kind)
+    with pytest.raises(lvs.LvsError, match=message) as error:
+        case.inputs()
+    assert str(path) in str(error.value)
+
+
+def test_command_with_findings_lists_each_and_writes_the_report(case):
+    case.edit(case.layout, HVT, SVT)
+    write_gds(case.gds, {INV: 2, TAP: 1, FILL: 1})
+    result = command(*case.arguments())
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert lines[0] == f"{INV}: device models differ: {SVT} 1 in the layout, 0 in the source; {HVT} 0 in the " \
+                       f"layout, 1 in the source"
+    assert lines[1] == f"{TAP}: instance counts differ: 2 in the source, 1 in the layout (GDS hierarchy)"
+    assert "FAIL, 2 findings" in lines[2]
+    text = (case.folder / "audit.txt").read_text()
+    assert f"  {lines[0]}" in text and f"  {lines[1]}" in text
+    assert text.splitlines()[-1] == "Result: FAIL, 2 findings"
+
+
+def test_command_with_a_missing_input_leaves_no_report(case):
+    (case.folder / "audit.txt").write_text("an earlier report\n")
+    case.json.unlink()
+    result = command(*case.arguments())
+    assert result.returncode == 2
+    assert str(case.json) in result.stderr
+    assert not (case.folder / "audit.txt").exists()
