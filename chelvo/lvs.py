@@ -170,7 +170,6 @@ class Module:
     name: str
     ports: list             # one name a bit, a[0] for bit 0 of bus a
     instances: list
-    path: str
 
 
 VERILOG = re.compile(r"""
@@ -225,8 +224,8 @@ class Tokens:
                 raise ValueError(f"line {self.line()}: file ends inside a statement")
             if depth == 0 and token in ends:
                 return
-            depth += token in "([{"
-            depth -= token in ")]}"
+            depth += token in ("(", "[", "{")
+            depth -= token in (")", "]", "}")
             if depth < 0:
                 raise ValueError(f"line {self.line()}: unbalanced '{token}'")
             self.take()
@@ -239,7 +238,7 @@ def read_verilog(path):
     try:
         tokens = Tokens(verilog_tokens(text))
         while tokens.peek() is not None:
-            modules.append(verilog_module(tokens, path))
+            modules.append(verilog_module(tokens))
     except ValueError as error:
         raise LvsError(f"{path}: {error}") from None
     if len(modules) != 1:
@@ -247,7 +246,7 @@ def read_verilog(path):
     return modules[0]
 
 
-def verilog_module(tokens, path):
+def verilog_module(tokens):
     tokens.take("module")
     name = tokens.take()
     header = []
@@ -318,7 +317,7 @@ def verilog_module(tokens, path):
         if port not in widths:
             raise ValueError(f"port {port} of {name} has no direction")
         ports += [port if bit is None else f"{port}[{bit}]" for bit in widths[port]]
-    return Module(name, ports, instances, str(path))
+    return Module(name, ports, instances)
 
 
 # ======================================================================

@@ -352,7 +352,7 @@ def test_channel_log_subcircuit_with_repeated_supplies_fails(tmp_path):
     subcircuits = lvs.read_spice(path)
     ports = subcircuits["DFFRAM"].ports
     assert (ports.count("VPWR"), ports.count("VGND")) == (4, 5)
-    inputs = lvs.Inputs(layout=subcircuits, alone={}, source=lvs.Module("top", [], [], ""), schematics={},
+    inputs = lvs.Inputs(layout=subcircuits, alone={}, source=lvs.Module("top", [], []), schematics={},
                         placements=None, setup=[], netgen=[], log=None, files={})
     found = lvs.check_repeats(inputs)
     assert rules(found) == [(2, "DFFRAM")] and found[0].detail.startswith("VGND VPWR more than once")
