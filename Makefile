@@ -87,6 +87,7 @@ block: block-sim lef lib
 LVS            ?= build/lvs
 LVS_SCHEMATICS ?= $(sort $(wildcard schematics/*.spice))
 CELL_GDS        = $(wildcard build/gds/chelvo_sc__*.gds)
+GREP_MASTER    ?= chelvo_sc__decap_4
 
 $(BLOCK)/final.def $(BLOCK)/final.v:
 	@echo "lvs-block: no $@, run make block first"; exit 1
@@ -139,6 +140,11 @@ lvs-block: $(LVS)/chelvo_block.spice $(LVS)/alone.done $(LVS)/chelvo_block.out
 	    --source $(BLOCK)/final.v --schematics $(LVS_SCHEMATICS) --gds $(BLOCK)/final.gds \
 	    --setup netgen/chelvo_setup.tcl --json $(LVS)/chelvo_block.json --log $(LVS)/netgen.log \
 	    --report build/reports/lvs_audit.txt
+	@source=$$(grep -c '^ $(GREP_MASTER) ' $(BLOCK)/final.v); \
+	layout=$$(grep -c ' $(GREP_MASTER)$$' $(LVS)/chelvo_block.spice); \
+	audit=$$(awk '$$1 == "$(GREP_MASTER)" && $$2 ~ /^[0-9]+$$/ { print $$2, $$3 }' build/reports/lvs_audit.txt); \
+	echo "lvs-block: grep counts $$source $(GREP_MASTER) in final.v and $$layout in the layout netlist, the audit $$audit"; \
+	test "$$source $$layout" = "$$audit" || { echo "lvs-block: the audit's count of $(GREP_MASTER) differs from grep"; exit 1; }
 
 FORCE:
 

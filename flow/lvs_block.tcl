@@ -37,14 +37,33 @@ proc extract_netlist {cell folder netlist} {
     extract all
 
     # A label on two unconnected nodes would join them by name in the
-    # netlist and hide an open, so every extraction warning stops here.
-    set warnings [feedback count]
-    if {$warnings > 0} {
-        for {set index 1} {$index <= $warnings} {incr index} {
-            feedback find $index
+    # netlist and hide an open, so every extraction warning stops here but
+    # one. A device whose source and drain are one net (the decap's) is
+    # reported as missing a terminal and joined to that net, which netgen
+    # then compares with the schematic's device.
+    set saved [file join $folder feedback.txt]
+    file delete -force $saved
+    feedback save $saved
+    set tied 0
+    if {[file exists $saved]} {
+        set stream [open $saved]
+        set text [read $stream]
+        close $stream
+        foreach {all message} [regexp -all -inline {feedback add "((?:[^"\\]|\\.)*)"} $text] {
+            set message [regsub -all {\s+} [string map {\\\" \"} $message] " "]
+            if {![regexp {^device missing 1 terminal; connecting remainder to node \S+$} $message]} {
+                error "extraction of $cell warns: $message"
+            }
+            incr tied
         }
-        error "extraction of $cell gave $warnings warnings (listed above)"
     }
+    if {$tied != [feedback count]} {
+        error "extraction of $cell gave [feedback count] warnings, of which $tied could be read"
+    }
+    if {$tied > 0} {
+        puts "lvs_block: $cell has $tied devices with source and drain on one net"
+    }
+    feedback clear
 
     # ext2spice reads the .ext files from the working folder only.
     set netlist [file normalize $netlist]

@@ -283,7 +283,7 @@ def test_label_on_two_unconnected_nodes_stops_the_extraction(tmp_path):
     status, log, netlist = alone(tmp_path, tmp_path / "run", PROBE)
     assert status == 1
     assert 'Label "VGND" attached to more than one unconnected node' in log
-    assert f"lvs_block: extraction of {PROBE} gave 2 warnings" in log
+    assert f'lvs_block: extraction of {PROBE} warns: Label "VGND" attached to more than one unconnected node' in log
     assert not netlist.exists()
 
 
