@@ -24,10 +24,13 @@ The cells of this release are listed in the table below. Transistor sizes are st
 | `chelvo_sc__a21oi_1` | Y = !((A1 & A2) \| B1) | 4 | nfet_01v8 0.65/0.15 (3), pfet_01v8_hvt 1.10/0.15 (3) | 3 (5, 6, 7) |
 | `chelvo_sc__tap_1`  | well ties  | 1     | none                                         | 7                |
 | `chelvo_sc__fill_1` | row filler | 1     | none                                         | 7                |
+| `chelvo_sc__decap_4` | supply decoupling | 4 | nfet_01v8 0.64/1.09, pfet_01v8_hvt 1.27/1.03 | 7 (1 to 7) |
 
 `chelvo_sc__a21oi_1` fits four sites only with the rule table's least licon-to-gate spacing in its pull-up and one licon in each of its three gate contacts. Its internal pull-up node P lies on the columns either side of the VPWR column and is joined in li1 below that column, so the cell has no met1 but its rails and pins. Y climbs between the A1 and B1 contacts and crosses over B1's stack to the pull-up drain at the right-hand edge. The right-hand side of the cell therefore holds, from the bottom, the VGND column, B1's two mcons, Y's crossing, the P join and the licons of the VPWR column. This chain fits with 10 nm to spare, and only because every li1 space in it is 0.17 um, the right-hand VGND column and the VPWR column space their two licons at 0.17 um, and the li1 of the VPWR column takes its licon enclosure across the column. The pull-down sits as low as its poly allows, which leaves its Y column 0.17 um of li1 space above the VGND rail. Y reaches tracks 1 and 2, A1 tracks 2 and 3, A2 tracks 3 and 4, and B1 tracks 2 to 4, which leaves tracks 5 to 7 free.
 
 `chelvo_sc__maj3_1` is a first stage of three series pairs (A and B, B and C, C and A) in each network, driving Z = !X, and an inverter. Its internal node Z runs as a U of li1 (up the left edge, over the pull-down and under the pull-up), so every input wire lies inside it and nothing crosses in li1. The two B gates and the two C gates are joined by poly bridges with one contact each, and A's two end gates by an li1 link. The first-stage devices are too narrow for two licons a column, so six columns and five gate contacts hold one licon each, as the build prints. The B and C contacts sit between Z's lower arm and A's link, which leave them 0.33 um of li1 where two mcons one above the other need 0.53 um. Their two mcons therefore lie side by side, and each of these two pins is drawn as one rectangle over the pair and the site's tracks 3 and 4 (0.59 um wide), not as a bar with a tee.
+
+`chelvo_sc__decap_4` holds one nfet_01v8 with its gate on VPWR and one pfet_01v8_hvt with its gate on VGND, each with source and drain on its own rail, and it has no met1 but its rails. Its gate area is 2.01 um2, against 1.49 um2 in `sky130_fd_sc_hd__decap_4`. A poly contact must keep 0.11 um from psdm, so both gate contacts lie between the devices. The pfet's contact sits one poly space above the nfet's end cap, and the nfet's contact lies beside it, under the pfet's end cap. Each gate is tied in li1 to a column of the other device. The nfet is 0.64 um wide, enough for two licons a column, only because the poly space between its end cap and the pfet's contact is the rule table's least. Both devices take the least licon-to-gate spacing, which lengthens each gate by 0.04 um. One npc box spans both gate contacts, because their own npc boxes would leave a neck narrower than npc.1 allows.
 
 The primitives in `chelvo/primitives.py` draw fingered MOS devices with shared diffusion, taps, via stacks and poly contacts. They take every number from the rule table, use its preferred spacings wherever the row has room, and draw at least two cuts wherever two fit. A primitive that can fit only one cut records it as a fallback, and `python3 -m chelvo build` prints every fallback.
 
@@ -43,7 +46,7 @@ and the unit tests are run, followed by the same build, by
 
     make test
 
-Every generator writes under `build/` (`build/gds`, `build/mag`, `build/lef`, `build/lib`, `build/verilog`, `build/block`, `build/reports`). The Magic view of each cell, `build/mag/CELL.mag`, is written from its GDS by `flow/magic/write_mag.tcl` (`make mag`), which turns the GDS labels into ports in the order of the cell's schematic. A unit test extracts each GDS and its `.mag` with Magic and requires equal netlists. The committed views in `lef/`, `lib/` and `verilog/` are refreshed from there by `make views`, and the check `rebuilt` of `signoff` compares the two.
+Every generator writes under `build/` (`build/gds`, `build/mag`, `build/lef`, `build/lib`, `build/verilog`, `build/block`, `build/lvs`, `build/reports`). The Magic view of each cell, `build/mag/CELL.mag`, is written from its GDS by `flow/magic/write_mag.tcl` (`make mag`), which turns the GDS labels into ports in the order of the cell's schematic. A unit test extracts each GDS and its `.mag` with Magic and requires equal netlists. Magic warns that each device of `decap_4` misses a terminal, because its source and drain are one net, and joins it to that net. The test accepts exactly one such warning for each device that the schematic ties that way. The committed views in `lef/`, `lib/` and `verilog/` are refreshed from there by `make views`, and the check `rebuilt` of `signoff` compares the two.
 
 ## 3. Timing and power views
 
@@ -91,12 +94,12 @@ The test block `chelvo_block` shows that the cells place, route and pass DRC and
 | Tracks            | met1 at y = 0.185 + 0.37 k; li1 and met2 on the site centres; upper layers at the technology LEF's pitch |
 | Taps              | `tapcell -distance 14` with `chelvo_sc__tap_1`                                    |
 | Supply grid       | met1 rails, met4 and met5 straps                                                  |
-| Placement         | pins, global and detailed placement, then `filler_placement` with `chelvo_sc__fill_1` |
+| Placement         | pins, global and detailed placement, then `filler_placement` with `chelvo_sc__decap_4` ahead of `chelvo_sc__fill_1` |
 | Routing           | global and detailed routing on met1 to met4, seed 42, `THREADS` threads (default 2) |
 | Outputs           | `final.odb`, `final.def` and `final.v` (`write_verilog -include_pwr_gnd`)          |
 | Stream            | `flow/stream_gds.py`: KLayout reads the DEF with the kit's `sky130A.map` and puts in the cells' GDS, giving `final.gds` |
 
-The script stops on `ODB-0176` (a VPB or VNB pin dropped from a cell LEF), an unplaced instance or any routing violation. The stream step refuses a placed cell that no GDS holds and a routing layer whose wires did not land on the kit's layer. `signoff`'s check `routed` then runs DRC and LVS on `final.gds`. In the run `taskset -c 0,1 make block` on commit 96405d3 (2026-12-20), the block held 274 instances (the 44 of the netlist, 5 taps and 225 fill cells) in a core of 27.36 um by 26.64 um (728.9 um2) at 49.6 % utilisation, and place and route took 2.5 s. Worked by hand, the 226 sites of the netlist's cells (16 of 8 sites, 14 of 4 and 14 of 3) cover 361.2 um2, which is 49.6 % of the core.
+The script stops on `ODB-0176` (a VPB or VNB pin dropped from a cell LEF), an unplaced instance, fewer than four `decap_4` instances, any routing violation or any antenna violation. The stream step refuses a placed cell that no GDS holds and a routing layer whose wires did not land on the kit's layer. `signoff`'s check `routed` then runs DRC and LVS on `final.gds`. In the run `make gds mag block lvs-block` on commit 1f33d23 (2026-12-20), the block held 139 instances (the 44 of the netlist, 5 taps, 45 decaps and 45 fill cells) in a core of 27.36 um by 26.64 um (728.9 um2) at 49.6 % utilisation, and place and route took 2.0 s on 2 threads. Worked by hand, the 226 sites of the netlist's cells (16 of 8 sites, 14 of 4 and 14 of 3) cover 361.2 um2, which is 49.6 % of the core. The 45 decaps take 180 of the 225 free sites. With `fill_1` listed first in a scratch copy, OpenROAD placed the same 45 decaps, so it takes the widest filler that fits whatever the order of its list.
 
 ## 5. Contacts and spacings
 
@@ -104,7 +107,7 @@ Two reports show how far the cells reach the generator's goals of redundant cont
 
 `python3 -m chelvo.redundancy` counts the cuts of every connection, where a connection is one overlap of the two conductors that a cut layer joins (diff, tap or poly with li1 for licon1, li1 with met1 for mcon, met1 with met2 for via). Each cell is judged in a row of three abutted copies, because a rail is one connection along the row and a one-site cell has room for one rail mcon only. A connection with one cut fails with "single cut" unless the check shows from the shapes and the rule table that two cuts do not fit. For licon1 the room is the diffusion, tap or poly clear of the gate and diffusion keep-outs, with li1 free to grow wherever it keeps li.3 from other li1, because the cells draw li1 from the cut row. The report lists each connection, its cuts and each one-cut fallback with its room and the primitive that recorded it. The fault `single_cut` draws the A stack of `inv_1` with one mcon, and the check must refuse it.
 
-`python3 -m chelvo.spacing` lists, for every cell and every spacing and separation rule of the table, the edge pairs that lie below the preferred value, judged in a row of abutted copies. It judges nothing, and a pair below the minimum is a matter for `signoff`'s DRC. In the committed report only `maj3_1` and `a21oi_1` use spacings below preferred, and no pair lies below its minimum.
+`python3 -m chelvo.spacing` lists, for every cell and every spacing and separation rule of the table, the edge pairs that lie below the preferred value, judged in a row of abutted copies. It judges nothing, and a pair below the minimum is a matter for `signoff`'s DRC. In the committed report only `maj3_1`, `a21oi_1` and `decap_4` use spacings below preferred, and no pair lies below its minimum.
 
 ## 6. Tools
 
