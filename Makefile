@@ -88,6 +88,8 @@ LVS            ?= build/lvs
 LVS_SCHEMATICS ?= $(sort $(wildcard schematics/*.spice))
 CELL_GDS        = $(wildcard build/gds/chelvo_sc__*.gds)
 GREP_MASTER    ?= chelvo_sc__decap_4
+CELLS_ALL       = $(PYTHON) -c 'from chelvo.library import CELLS; print(*CELLS)'
+CELLS_EMPTY     = $(PYTHON) -c 'from chelvo.library import CELLS; print(*[name for name in CELLS if CELLS[name].empty])'
 
 $(BLOCK)/final.def $(BLOCK)/final.v:
 	@echo "lvs-block: no $@, run make block first"; exit 1
@@ -104,13 +106,15 @@ $(LVS)/chelvo_block.spice: $(BLOCK)/final.gds flow/lvs_block.tcl
 	end=$$(date +%s%N); \
 	echo "lvs-block: Magic extracted the block in $$(( (end - start) / 1000000 )) ms"
 
-$(LVS)/alone.done: $(CELL_GDS) flow/lvs_block.tcl
+# Each library cell is extracted alone from the block GDS, as it is
+# placed there. A cell that the block does not place stops the loop.
+$(LVS)/alone.done: $(BLOCK)/final.gds flow/lvs_block.tcl chelvo/library.py
 	rm -rf $(LVS)/alone $@
 	mkdir -p $(LVS)/alone $(LVS)/log
+	cells=$$($(CELLS_ALL)) && test -n "$$cells" || { echo "lvs-block: no cell list from chelvo.library"; exit 1; }; \
 	start=$$(date +%s%N); \
-	for gds in build/gds/chelvo_sc__*.gds; do \
-	    cell=$$(basename $$gds .gds); \
-	    GDS_DIR=build/gds LVS_DIR=$(LVS) \
+	for cell in $$cells; do \
+	    BLOCK_GDS=$(BLOCK)/final.gds LVS_DIR=$(LVS) \
 	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) flow/lvs_block.tcl $$cell </dev/null >$(LVS)/log/$$cell.log 2>&1 \
 	        || { tail -n 20 $(LVS)/log/$$cell.log; echo "lvs-block: extraction of $$cell alone failed"; exit 1; }; \
 	done; \
@@ -125,9 +129,10 @@ $(LVS)/schematics.txt: FORCE
 	echo $(LVS_SCHEMATICS) | cmp -s - $@ || echo $(LVS_SCHEMATICS) >$@
 
 $(LVS)/chelvo_block.out: $(LVS)/chelvo_block.spice $(BLOCK)/final.v $(LVS_SCHEMATICS) $(LVS)/schematics.txt \
-                         netgen/chelvo_setup.tcl flow/netgen_block.tcl
+                         netgen/chelvo_setup.tcl flow/netgen_block.tcl chelvo/library.py
+	empty=$$($(CELLS_EMPTY)) || { echo "lvs-block: no list of empty cells from chelvo.library"; exit 1; }; \
 	LVS_LAYOUT=$(LVS)/chelvo_block.spice LVS_SOURCE=$(BLOCK)/final.v LVS_SETUP=netgen/chelvo_setup.tcl \
-	LVS_REPORT=$@ LVS_SCHEMATICS="$(LVS_SCHEMATICS)" \
+	LVS_REPORT=$@ LVS_SCHEMATICS="$(LVS_SCHEMATICS)" LVS_EMPTY="$$empty" \
 	$(NETGEN) -batch source flow/netgen_block.tcl </dev/null >$(LVS)/netgen.log 2>&1 \
 	    || { rm -f $@; tail -n 20 $(LVS)/netgen.log; echo "lvs-block: netgen did not run"; exit 1; }
 	! grep -q 'errors reading the setup file' $(LVS)/netgen.log \
@@ -139,7 +144,7 @@ lvs-block: $(LVS)/chelvo_block.spice $(LVS)/alone.done $(LVS)/chelvo_block.out
 	$(PYTHON) -m chelvo.lvs audit --layout $(LVS)/chelvo_block.spice --alone $(LVS)/alone \
 	    --source $(BLOCK)/final.v --schematics $(LVS_SCHEMATICS) --gds $(BLOCK)/final.gds \
 	    --setup netgen/chelvo_setup.tcl --json $(LVS)/chelvo_block.json --log $(LVS)/netgen.log \
-	    --report build/reports/lvs_audit.txt
+	    --comparison $(LVS)/chelvo_block.out --report build/reports/lvs_audit.txt
 	@source=$$(grep -c '^ $(GREP_MASTER) ' $(BLOCK)/final.v); \
 	layout=$$(grep -c ' $(GREP_MASTER)$$' $(LVS)/chelvo_block.spice); \
 	audit=$$(awk '$$1 == "$(GREP_MASTER)" && $$2 ~ /^[0-9]+$$/ { print $$2, $$3 }' build/reports/lvs_audit.txt); \

@@ -22,6 +22,7 @@ class Cell:
     functions: dict         # output pin: expression over input pins (! & | ^ and parentheses)
     kit_cell: str = ""
     lef_class: str = "CORE"
+    empty: bool = False     # holds no device in layout or schematic
 
     @property
     def inputs(self):
@@ -57,8 +58,8 @@ CELLS = {cell.name: cell for cell in [
          {"X": "(A & B) | (A & C) | (B & C)"}, "sky130_fd_sc_hd__maj3_1"),
     Cell("chelvo_sc__a21oi_1", 4, (_in("A1"), _in("A2"), _in("B1"), VGND, VNB, VPB, VPWR, _out("Y")),
          {"Y": "!((A1 & A2) | B1)"}, "sky130_fd_sc_hd__a21oi_1"),
-    Cell("chelvo_sc__tap_1", 1, (VGND, VPWR), {}, "sky130_fd_sc_hd__tapvpwrvgnd_1", "CORE WELLTAP"),
-    Cell("chelvo_sc__fill_1", 1, (VGND, VNB, VPB, VPWR), {}, "sky130_fd_sc_hd__fill_1", "CORE SPACER"),
+    Cell("chelvo_sc__tap_1", 1, (VGND, VPWR), {}, "sky130_fd_sc_hd__tapvpwrvgnd_1", "CORE WELLTAP", empty=True),
+    Cell("chelvo_sc__fill_1", 1, (VGND, VNB, VPB, VPWR), {}, "sky130_fd_sc_hd__fill_1", "CORE SPACER", empty=True),
     Cell("chelvo_sc__decap_4", 4, (VGND, VNB, VPB, VPWR), {}, "sky130_fd_sc_hd__decap_4", "CORE SPACER"),
 ]}
 

@@ -508,11 +508,13 @@ RESULT   = re.compile(r"(?:Final result|Result):\s*(.*)")
 
 PLACEHOLDER = re.compile(r"Creating placeholder cell definition for module (\S+?)\.?$")
 REPLACED    = re.compile(r"Verilog placeholder (\S+) replaced by SPICE definition")
+NOFLATTEN   = re.compile(r"Will not flatten (instances of \S+ in file \S+|these subcells:( \S+)*)$")
+UNMATCHED   = re.compile(r"Flattening unmatched subcell (\S+) in circuit (\S+) \((\d+)\)\((\d+) instances?\)$")
 
 
-def read_log(path):
-    """netgen's console log: its final result and the circuit contents it printed."""
-    text = read_text(path, "netgen log")
+def read_log(path, what="netgen log"):
+    """netgen's console log or comparison output: its final result and the circuit contents it printed."""
+    text = read_text(path, what)
     lines = text.splitlines()
     verdict, contents = None, []
     for number, line in enumerate(lines, 1):
@@ -543,6 +545,7 @@ class Inputs:
     setup: list
     netgen: list
     log: Log
+    comparison: Log
     files: dict             # input kind: paths as given
 
     @property
@@ -558,8 +561,12 @@ class Inputs:
     def is_library(self, name):
         return name != self.top and (name in self.cells or name.startswith(library.LIBRARY + "__"))
 
+    def is_empty(self, name):
+        """Declared by the library to hold no device."""
+        return name in library.CELLS and library.CELLS[name].empty
 
-def read_inputs(layout, alone, source, schematics, gds_path, setup, netgen, log):
+
+def read_inputs(layout, alone, source, schematics, gds_path, setup, netgen, log, comparison):
     if not pathlib.Path(alone).is_dir():
         raise LvsError(f"{alone}: no such folder of alone extractions")
     alone_files = sorted(pathlib.Path(alone).glob("*.spice"))
@@ -582,6 +589,7 @@ def read_inputs(layout, alone, source, schematics, gds_path, setup, netgen, log)
         setup=read_setup(setup),
         netgen=read_json(netgen, module.name),
         log=read_log(log),
+        comparison=read_log(comparison, "netgen comparison output"),
         files={"Layout netlist": [str(layout)],
                "Alone extractions": [os.path.join(str(alone), path.name) for path in alone_files],
                "Source netlist": [str(source)],
@@ -589,7 +597,8 @@ def read_inputs(layout, alone, source, schematics, gds_path, setup, netgen, log)
                "GDS": [str(gds_path)],
                "netgen setup": [str(setup)],
                "netgen JSON": [str(netgen)],
-               "netgen log": [str(log)]})
+               "netgen log": [str(log)],
+               "netgen comparison": [str(comparison)]})
 
 
 # ======================================================================
@@ -641,6 +650,11 @@ def check_sides(inputs):
             empty, full = sorted(held, key=held.get)
             found.append(Finding(1, name, f"empty on one side only: no element in the {empty}, "
                                           f"{held[full]} in the {full}"))
+        elif (held["schematic"] == 0) != inputs.is_empty(name):
+            found.append(Finding(1, name, f"no element in the schematic and the {where}, but the library "
+                                          f"does not declare it empty" if held["schematic"] == 0 else
+                                          f"declared empty in the library, but {held['schematic']} elements "
+                                          f"in the schematic and {held[where]} in the {where}"))
         found += compare_ports(name, schematic, extracted, where)
         if where == "alone extraction" and name in inputs.layout:
             found += compare_ports(name, schematic, inputs.layout[name], "layout netlist")
@@ -663,17 +677,16 @@ def check_sides(inputs):
                                             f"layout only: {' '.join(only_layout) or 'none'})"))
 
     # Placeholders that netgen made and no schematic replaced
-    made, replaced = [], set()
-    for line in inputs.log.lines:
-        if match := PLACEHOLDER.match(line.strip()):
-            made.append(match[1])
-        elif match := REPLACED.match(line.strip()):
-            replaced.add(match[1])
-    for name in made:
+    replaced = placeholders(inputs.log, REPLACED)
+    for name in placeholders(inputs.log, PLACEHOLDER):
         if name not in replaced:
             found.append(Finding(1, name, "netgen made a placeholder for it from the Verilog and "
                                           "read no schematic in its place (log)"))
     return found + check_contents(inputs.log)
+
+
+def placeholders(log, pattern):
+    return [match[1] for line in log.lines if (match := pattern.match(line.strip()))]
 
 
 def check_contents(log):
@@ -752,16 +765,50 @@ def check_setup(inputs, path):
     return found
 
 
+def unmatched_flatten(inputs, match):
+    """Why netgen may not drop the instances of a subcell that the layout netlist lacks.
+
+    Magic writes no subcircuit and no instance of a cell without devices,
+    so netgen flattens the source's taps and fills away. That is accepted
+    only for a cell that the library declares empty, whose schematic
+    replaced the Verilog placeholder, and only for every instance of the
+    Verilog at once."""
+    cell, circuit, side, count = match[1], match[2], match[3], int(match[4])
+    placed = masters(inputs)[cell]
+    reasons = [
+        (not inputs.is_empty(cell), "the library does not declare it empty"),
+        (side != "1", f"side ({side}) is not the source (1)"),
+        (circuit != inputs.top, f"circuit {circuit} is not the top {inputs.top}"),
+        (count != placed, f"flattens {count} where the Verilog places {placed}"),
+        (cell not in placeholders(inputs.log, REPLACED), "no schematic replaced its Verilog placeholder (log)"),
+        (cell in inputs.layout, "the layout netlist holds it"),
+    ]
+    return [reason for failed, reason in reasons if failed]
+
+
 def check_log_actions(inputs):
     found = []
-    for number, line in enumerate(inputs.log.lines, 1):
-        lowered = line.lower()
-        if ("flatten" not in lowered or "will not flatten" in lowered) and "ignor" not in lowered:
-            continue
-        for word in sorted(set(re.split(r"[\s'\"(),:]+", line))):
-            if word and inputs.is_library(word):
-                found.append(Finding(4, word, f"netgen log line {number}: {line.strip()}"))
+    for what, log in (("netgen log", inputs.log), ("netgen comparison output", inputs.comparison)):
+        for number, line in enumerate(log.lines, 1):
+            line = line.strip()
+            lowered = line.lower()
+            if not any(word in lowered for word in ("flatten", "ignor", "black box")) or NOFLATTEN.match(line):
+                continue
+            reasons = []
+            if match := UNMATCHED.match(line):
+                reasons = unmatched_flatten(inputs, match)
+                if not reasons:
+                    continue
+            for word in sorted(set(re.split(r"[\s'\"(),:;]+", line))):
+                if word and inputs.is_library(word):
+                    because = f" ({', '.join(reasons)})" if reasons else ""
+                    found.append(Finding(4, word, f"{what} line {number}: {line}{because}"))
     return found
+
+
+def accepted_flattens(inputs):
+    return [line.strip() for line in inputs.comparison.lines + inputs.log.lines
+            if (match := UNMATCHED.match(line.strip())) and not unmatched_flatten(inputs, match)]
 
 
 # ======================================================================
@@ -863,8 +910,9 @@ def check_netgen(inputs):
         if entry.get("pins") and pins_differ(entry["pins"]):
             found.append(Finding(7, cell, "netgen's pin lists differ (JSON pins)"))
 
-    if not MATCH.fullmatch(inputs.log.verdict):
-        found.append(Finding(7, inputs.top, f"netgen's final result is '{inputs.log.verdict}' (log)"))
+    for what, log in (("log", inputs.log), ("comparison output", inputs.comparison)):
+        if not MATCH.fullmatch(log.verdict):
+            found.append(Finding(7, inputs.top, f"netgen's final result is '{log.verdict}' ({what})"))
     for number, line in enumerate(inputs.log.lines, 1):
         if line.startswith("Error"):
             found.append(Finding(7, inputs.top, f"netgen log line {number}: {line.strip()}"))
@@ -929,7 +977,9 @@ def report(inputs, findings):
               f"  Final result: {inputs.log.verdict}",
               f"  {'Top ' + inputs.top:<28}{'Layout':>8}{'Source':>8}",
               f"  {'Devices':<28}{devices[0] if devices else '-':>8}{devices[1] if devices else '-':>8}",
-              f"  {'Nets':<28}{nets[0]:>8}{nets[1]:>8}"]
+              f"  {'Nets':<28}{nets[0]:>8}{nets[1]:>8}", "",
+              "  Accepted flattens of cells declared empty:"]
+    lines += [f"    {line}" for line in accepted_flattens(inputs)] or ["    none"]
 
     lines += ["", "7. Findings", ""]
     lines += [f"  {finding}" for finding in findings] or ["  none"]
@@ -955,6 +1005,7 @@ def main(argv=None):
     run.add_argument("--setup", default="netgen/chelvo_setup.tcl", help="netgen setup")
     run.add_argument("--json", default="build/lvs/chelvo_block.json", help="netgen's JSON report")
     run.add_argument("--log", default="build/lvs/netgen.log", help="netgen's console log")
+    run.add_argument("--comparison", default="build/lvs/chelvo_block.out", help="netgen's comparison output")
     run.add_argument("--report", type=pathlib.Path, default=pathlib.Path("build/reports/lvs_audit.txt"),
                      help="report to write")
     args = parser.parse_args(argv)
@@ -963,7 +1014,7 @@ def main(argv=None):
     args.report.unlink(missing_ok=True)
     try:
         inputs = read_inputs(args.layout, args.alone, args.source, args.schematics, args.gds,
-                             args.setup, args.json, args.log)
+                             args.setup, args.json, args.log, args.comparison)
     except LvsError as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 2

@@ -94,7 +94,7 @@ proc subckt_lines {netlist} {
 if {[catch {
     set arguments [lrange $argv [expr {[lsearch -exact $argv [info script]] + 1}] end]
     set top       chelvo_block
-    set gds_dir   [setting GDS_DIR build/gds]
+    set gds       [setting BLOCK_GDS build/block/final.gds]
     set lvs_dir   [setting LVS_DIR build/lvs]
 
     if {[tech name] ne "sky130A"} {
@@ -103,23 +103,30 @@ if {[catch {
     if {[llength $arguments] > 1} {
         error "usage: magic -dnull -noconsole -rcfile RC lvs_block.tcl \[CELL\]"
     }
+    if {![file readable $gds]} {
+        error "cannot read $gds"
+    }
+
+    # The routed vias are cells of their own in the streamed GDS.
+    # Read flat, they join the straps and rails inside the block, so
+    # a supply label never lies on a node that only a via connects.
+    gds flatglob VIA_*
+    gds read $gds
+    if {[cellname list exists $top] eq 0} {
+        error "$gds holds no cell $top"
+    }
+    set placed [lsort [cellname list children $top]]
 
     if {[llength $arguments] == 1} {
 
         # ==============================================================
-        # One cell alone
+        # One cell as placed in the block
         # ==============================================================
 
         set cell    [lindex $arguments 0]
-        set gds     [file join $gds_dir $cell.gds]
         set netlist [file join $lvs_dir alone $cell.spice]
-        if {![file readable $gds]} {
-            error "cannot read $gds"
-        }
-
-        gds read $gds
-        if {[cellname list exists $cell] eq 0} {
-            error "$gds holds no cell $cell"
+        if {$cell ni $placed} {
+            error "$gds places no $cell in $top"
         }
         label_ports $cell
         extract_netlist $cell [file join $lvs_dir ext $cell] $netlist
@@ -136,22 +143,8 @@ if {[catch {
         # Block
         # ==============================================================
 
-        set gds     [setting BLOCK_GDS build/block/final.gds]
         set netlist [file join $lvs_dir $top.spice]
-        if {![file readable $gds]} {
-            error "cannot read $gds"
-        }
-
-        # The routed vias are cells of their own in the streamed GDS.
-        # Read flat, they join the straps and rails inside the block, so
-        # a supply label never lies on a node that only a via connects.
-        gds flatglob VIA_*
-        gds read $gds
-        if {[cellname list exists $top] eq 0} {
-            error "$gds holds no cell $top"
-        }
-
-        foreach cell [lsort [cellname list children $top]] {
+        foreach cell $placed {
             if {![string match chelvo_sc__* $cell]} {
                 error "$gds places $cell, which is neither a library cell nor a via"
             }

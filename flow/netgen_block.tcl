@@ -19,10 +19,14 @@ if {[catch {
     set setup      [setting LVS_SETUP      netgen/chelvo_setup.tcl]
     set report     [setting LVS_REPORT     build/lvs/chelvo_block.out]
     set schematics [setting LVS_SCHEMATICS ""]
+    set empty      [setting LVS_EMPTY      ""]
     set json       [file rootname $report].json
 
     if {![llength $schematics]} {
         error "LVS_SCHEMATICS names no schematic"
+    }
+    if {![llength $empty]} {
+        error "LVS_EMPTY names no cell that the library declares empty"
     }
     foreach path [list $layout $source $setup {*}$schematics] {
         if {![file readable $path]} {
@@ -54,9 +58,14 @@ if {[catch {
     # Library cells with devices must match one for one. Netgen would
     # otherwise flatten a cell whose instance counts differ and merge the
     # devices of all its instances, so a missing decap would show only as
-    # a width error. Cells without devices are not in the layout netlist,
-    # and netgen still flattens them away on the source side.
-    set kept [lsearch -all -inline [cells list $layout_file] chelvo_sc__*]
+    # a width error. Magic writes no cell that the library declares
+    # empty, and netgen flattens those away on the source side.
+    set kept {}
+    foreach cell [lsort -unique [concat [cells list $layout_file] [cells list $source_file]]] {
+        if {[string match chelvo_sc__* $cell] && $cell ni $empty} {
+            lappend kept $cell
+        }
+    }
 
     lvs [list $layout_file $top] [list $source_file $top] $setup $report -json "-noflatten=$kept"
 

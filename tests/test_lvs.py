@@ -21,6 +21,7 @@ TOP  = "chelvo_block"
 INV  = "chelvo_sc__inv_1"
 TAP  = "chelvo_sc__tap_1"
 FILL = "chelvo_sc__fill_1"
+DECAP = "chelvo_sc__decap_4"
 
 HVT = "sky130_fd_pr__pfet_01v8_hvt"
 SVT = "sky130_fd_pr__pfet_01v8"
@@ -64,6 +65,7 @@ class Case:
         self.setup = folder / "setup.tcl"
         self.json = folder / "netgen.json"
         self.log = folder / "netgen.log"
+        self.comparison = folder / "netgen.out"
         shutil.copy(CASES / "lvs_layout.spice", self.layout)
         shutil.copytree(CASES / "lvs_alone", self.alone)
         shutil.copy(CASES / "lvs_source.v", self.source)
@@ -71,6 +73,7 @@ class Case:
         shutil.copy(CASES / "lvs_setup.tcl", self.setup)
         shutil.copy(CASES / "lvs_netgen.json", self.json)
         shutil.copy(CASES / "lvs_netgen_log.txt", self.log)
+        shutil.copy(CASES / "lvs_netgen_comparison.txt", self.comparison)
         write_gds(self.gds)
 
     def edit(self, path, old, new):
@@ -86,11 +89,12 @@ class Case:
     def arguments(self):
         return ["--layout", self.layout, "--alone", self.alone, "--source", self.source,
                 "--schematics", self.schematics, "--gds", self.gds, "--setup", self.setup,
-                "--json", self.json, "--log", self.log, "--report", self.folder / "audit.txt"]
+                "--json", self.json, "--log", self.log, "--comparison", self.comparison,
+                "--report", self.folder / "audit.txt"]
 
     def inputs(self):
         return lvs.read_inputs(self.layout, self.alone, self.source, [self.schematics], self.gds,
-                               self.setup, self.json, self.log)
+                               self.setup, self.json, self.log, self.comparison)
 
     def findings(self):
         return lvs.audit(self.inputs(), self.setup)
@@ -126,6 +130,7 @@ def run_netgen(case, schematics=None):
     assert result.returncode == 0, result.stdout[-2000:]
     case.log.write_text(result.stdout)
     shutil.copy(case.folder / "comparison.json", case.json)
+    shutil.copy(case.folder / "comparison.txt", case.comparison)
 
 
 # ======================================================================
@@ -151,6 +156,9 @@ def test_clean_case_report(case):
     assert ["permute", "2"] in rows and ["foreach", "2"] in rows
     assert "Final result: Circuits match uniquely." in text
     assert ["Devices", "2", "2"] in rows and ["Nets", "5", "5"] in rows
+    assert ["netgen", "comparison", str(case.comparison)] in rows
+    assert f"    Flattening unmatched subcell {TAP} in circuit {TOP} (1)(2 instances)" in text
+    assert f"    Flattening unmatched subcell {FILL} in circuit {TOP} (1)(1 instance)" in text
     assert text.splitlines()[-1] == "Result: PASS, 0 findings"
 
 
@@ -163,11 +171,13 @@ def test_report_is_the_same_on_a_second_run(case):
 
 
 def test_committed_netgen_outputs_are_netgens_own(case):
-    """The committed JSON and log are what netgen writes for the clean case."""
+    """The committed JSON, log and comparison output are what netgen writes for the clean case."""
     committed = json.loads(case.json.read_text())
+    comparison = case.comparison.read_text()
     verdict = lvs.read_log(case.log).verdict
     run_netgen(case)
     assert json.loads(case.json.read_text()) == committed
+    assert case.comparison.read_text() == comparison
     assert lvs.read_log(case.log).verdict == verdict == "Circuits match uniquely."
     assert case.findings() == []
 
@@ -353,7 +363,7 @@ def test_channel_log_subcircuit_with_repeated_supplies_fails(tmp_path):
     ports = subcircuits["DFFRAM"].ports
     assert (ports.count("VPWR"), ports.count("VGND")) == (4, 5)
     inputs = lvs.Inputs(layout=subcircuits, alone={}, source=lvs.Module("top", [], []), schematics={},
-                        placements=None, setup=[], netgen=[], log=None, files={})
+                        placements=None, setup=[], netgen=[], log=None, comparison=None, files={})
     found = lvs.check_repeats(inputs)
     assert rules(found) == [(2, "DFFRAM")] and found[0].detail.startswith("VGND VPWR more than once")
 
@@ -427,6 +437,134 @@ def test_netgen_flattening_an_inverter_fails(case):
     assert any(f"Flattening instances of {INV}" in finding.detail for finding in found)
 
 
+@pytest.mark.parametrize("where", ["log", "comparison"])
+@pytest.mark.parametrize("line", [f"Circuit 2 cell {INV} is a black box; will not flatten Circuit 1",
+                                  f"Warning: Equate pins:  cell {INV} is a placeholder, treated as a black box.",
+                                  f"Flattening instances of {INV} in cell {TOP} (0) makes a better match"],
+                         ids=["black box", "placeholder", "better match"])
+def test_line_of_a_library_cell_in_either_log_fails(case, where, line):
+    path = case.log if where == "log" else case.comparison
+    case.edit(path, "Final result:", line + "\nFinal result:")
+    found = case.findings()
+    assert rules(found) == [(4, INV)] and found[0].detail.endswith(line)
+
+
+def test_noflatten_lines_of_the_console_pass(case):
+    lines = (f"Will not flatten these subcells: {INV}\nWill not flatten instances of {INV} in file layout.spice\n"
+             f"Will not flatten instances of {INV} in file schematics.spice\n")
+    case.edit(case.log, "Comparison output logged", lines + "Comparison output logged")
+    assert case.findings() == []
+
+
+def test_netgen_black_box_of_a_missing_schematic_fails(case):
+    schematics = case.folder / "no_inv.spice"
+    text = case.schematics.read_text()
+    start = text.index(f".subckt {INV}")
+    schematics.write_text(text[:start] + text[text.index(".ends", start) + len(".ends\n"):])
+    run_netgen(case, [schematics])
+    case.schematics = schematics
+    found = [finding for finding in case.findings() if finding.rule == 4]
+    assert rules(found) == [(4, INV)]
+    assert f"netgen comparison output line 2: Circuit 2 cell {INV} is a black box" in found[0].detail
+
+
+# ----------------------------------------------------------------------
+# Flattens of cells that the library declares empty
+# ----------------------------------------------------------------------
+
+TAP_FLATTEN = f"Flattening unmatched subcell {TAP} in circuit {TOP} (1)(2 instances)"
+
+
+@pytest.mark.parametrize("line, reason", [
+    (f"Flattening unmatched subcell {TAP} in circuit {TOP} (1)(3 instances)", "flattens 3 where the Verilog places 2"),
+    (f"Flattening unmatched subcell {TAP} in circuit {TOP} (1)(1 instance)", "flattens 1 where the Verilog places 2"),
+    (f"Flattening unmatched subcell {TAP} in circuit {TOP} (2)(2 instances)", "side (2) is not the source (1)"),
+    (f"Flattening unmatched subcell {TAP} in circuit {TOP} (0)(2 instances)", "side (0) is not the source (1)"),
+    (f"Flattening unmatched subcell {TAP} in circuit chelvo_row (1)(2 instances)",
+     f"circuit chelvo_row is not the top {TOP}"),
+], ids=["one more", "one less", "side 2", "layout side", "other circuit"])
+def test_tap_flatten_that_cannot_stand_fails(case, line, reason):
+    case.edit(case.comparison, TAP_FLATTEN, line)
+    found = case.findings()
+    assert rules(found) == [(4, TAP)]
+    assert found[0].detail == f"netgen comparison output line 54: {line} ({reason})"
+
+
+def test_tap_flatten_without_a_replaced_placeholder_fails(case):
+    case.edit(case.log, f"Creating placeholder cell definition for module {TAP}.\n", "")
+    case.edit(case.log, f"Verilog placeholder {TAP} replaced by SPICE definition\n", "")
+    found = case.findings()
+    assert rules(found) == [(4, TAP)]
+    assert found[0].detail.endswith("(no schematic replaced its Verilog placeholder (log))")
+
+
+def tap_in_layout(case, body=""):
+    """The layout netlist with a tap subcircuit, its two instances placed in the top."""
+    case.edit(case.layout, ".subckt chelvo_block", f".subckt {TAP} VGND VPWR\n{body}.ends\n\n.subckt chelvo_block")
+    case.edit(case.layout, "Xchelvo_sc__inv_1_1", f"Xtap_0 VGND VPWR {TAP}\nXtap_1 VGND VPWR {TAP}\n"
+                                                  "Xchelvo_sc__inv_1_1")
+
+
+TAP_DEVICE = "VGND VPWR VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=1"
+
+
+def test_tap_flatten_while_the_layout_netlist_holds_the_tap_fails(case):
+    tap_in_layout(case)
+    found = case.findings()
+    assert rules(found) == [(4, TAP)]
+    assert found[0].detail.endswith("(the layout netlist holds it)")
+
+
+def test_tap_flatten_in_the_console_log_is_judged_alike(case):
+    case.edit(case.comparison, TAP_FLATTEN + "\n", "")
+    case.edit(case.log, "Final result:", TAP_FLATTEN + "\nFinal result:")
+    assert case.findings() == []
+    case.edit(case.log, "(1)(2 instances)", "(1)(3 instances)")
+    assert rules(case.findings()) == [(4, TAP)]
+
+
+def add_decap(case):
+    """A decap_4 without devices in its schematic, alone extraction and layout netlist."""
+    case.edit(case.source, "endmodule", f" {DECAP} DECAP_0 (.VGND(VGND),\n    .VNB(VGND),\n    .VPB(VPWR),\n"
+                                        f"    .VPWR(VPWR));\nendmodule")
+    case.schematics.write_text(case.schematics.read_text() + f"\n.subckt {DECAP} VGND VNB VPB VPWR\n.ends\n")
+    (case.alone / f"{DECAP}.spice").write_text(f".subckt {DECAP} VGND VNB VPB VPWR\n.ends\n")
+    write_gds(case.gds, PLACED | {DECAP: 1})
+
+
+def test_netgen_flattens_an_emptied_decap_and_the_audit_fails(case):
+    # netgen drops the decap like a tap and reports a match
+    add_decap(case)
+    run_netgen(case)
+    assert lvs.read_log(case.comparison).verdict == "Circuits match uniquely."
+    found = case.findings()
+    assert rules(found) == [(1, DECAP), (4, DECAP)]
+    details = {finding.rule: finding.detail for finding in found}
+    assert details[1] == ("no element in the schematic and the alone extraction, but the library does not "
+                          "declare it empty")
+    assert details[4].endswith(f"Flattening unmatched subcell {DECAP} in circuit {TOP} (1)(1 instance) "
+                               "(the library does not declare it empty)")
+
+
+def test_netgen_tap_with_a_device_in_the_layout_only_fails(case):
+    tap_in_layout(case, f"X0 {TAP_DEVICE}\n")
+    run_netgen(case)
+    found = case.findings()
+    assert (1, TAP) in rules(found)
+    assert any(finding.detail == "empty on one side only: no element in the schematic, 1 in the layout netlist"
+               for finding in found)
+
+
+def test_tap_with_devices_on_both_sides_fails(case):
+    tap_in_layout(case, f"X0 {TAP_DEVICE}\n")
+    case.edit(case.schematics, f".subckt {TAP} VGND VPWR\n", f".subckt {TAP} VGND VPWR\nXM0 {TAP_DEVICE}\n")
+    case.edit(case.comparison, TAP_FLATTEN + "\n", "")
+    found = case.findings()
+    assert rules(found) == [(1, TAP)]
+    assert found[0].detail == ("declared empty in the library, but 1 elements in the schematic and 1 in the "
+                               "layout netlist")
+
+
 # ======================================================================
 # Rule 5: device models per cell
 # ======================================================================
@@ -497,6 +635,7 @@ def test_tap_count_from_gds_differs(case, taps, counts):
 
 def test_tap_dropped_from_source_fails(case):
     case.edit(case.source, " chelvo_sc__tap_1 TAP_1 (.VGND(VGND),\n    .VPWR(VPWR));\n", "")
+    case.edit(case.comparison, "(1)(2 instances)", "(1)(1 instance)")
     found = case.findings()
     assert rules(found) == [(6, TAP)] and found[0].detail == "1 in the source, 2 in the layout (GDS hierarchy)"
 
@@ -561,6 +700,13 @@ def test_log_verdict_other_than_a_match_fails(case, verdict):
     case.edit(case.log, "Final result: \nCircuits match uniquely.", f"Final result: \n{verdict}")
     found = case.findings()
     assert rules(found) == [(7, TOP)] and verdict in found[0].detail
+
+
+def test_comparison_verdict_other_than_a_match_fails(case):
+    case.edit(case.comparison, "Final result: Circuits match uniquely.", "Final result: Netlists do not match.")
+    found = case.findings()
+    assert rules(found) == [(7, TOP)]
+    assert found[0].detail == "netgen's final result is 'Netlists do not match.' (comparison output)"
 
 
 def test_log_verdict_with_symmetries_passes(case):
@@ -649,15 +795,21 @@ GARBLED = {
                      "not model and count pairs"),
     "log no result": ("log", lambda case: case.log.write_text(
         case.log.read_text().split("Final result")[0]), "no final result"),
+    "comparison cut short": ("comparison", lambda case: case.comparison.write_text(
+        case.comparison.read_text().split("Final result")[0]), "no final result"),
+    "comparison bytes": ("comparison", lambda case: case.comparison.write_bytes(b"\xff\xfe\x00Final result"),
+                         "cannot read"),
 }
 
 
 def path_of(case, kind):
     return {"layout": case.layout, "alone": case.alone, "source": case.source, "schematic": case.schematics,
-            "gds": case.gds, "setup": case.setup, "json": case.json, "log": case.log}[kind]
+            "gds": case.gds, "setup": case.setup, "json": case.json, "log": case.log,
+            "comparison": case.comparison}[kind]
 
 
-@pytest.mark.parametrize("kind", ["layout", "alone", "source", "schematic", "gds", "setup", "json", "log"])
+@pytest.mark.parametrize("kind", ["layout", "alone", "source", "schematic", "gds", "setup", "json", "log",
+                                  "comparison"])
 def test_missing_input_fails(case, kind):
     path = path_of(case, kind)
     remove(path)
@@ -665,7 +817,7 @@ def test_missing_input_fails(case, kind):
         case.inputs()
 
 
-@pytest.mark.parametrize("kind", ["layout", "source", "schematic", "setup", "json", "log"])
+@pytest.mark.parametrize("kind", ["layout", "source", "schematic", "setup", "json", "log", "comparison"])
 def test_empty_input_fails(case, kind):
     path = path_of(case, kind)
     path.write_text("\n")

@@ -30,6 +30,7 @@ INV   = "chelvo_sc__inv_1"
 TAP   = "chelvo_sc__tap_1"
 FILL  = "chelvo_sc__fill_1"
 PROBE = "chelvo_sc__probe_1"
+EMPTY = "chelvo_sc__probe_tap"
 
 # Limit of netgen/chelvo_setup.tcl, relative to the mean of the two values
 TOLERANCE = 1e-4
@@ -88,12 +89,12 @@ def test_setup_describes_both_device_classes():
 # Netgen on the probe block
 # ======================================================================
 
-def run_netgen(tmp_path, layout=None, source=None, schematics=None, setup=SETUP):
+def run_netgen(tmp_path, layout=None, source=None, schematics=None, setup=SETUP, empty=EMPTY):
     report = tmp_path / "probe.out"
     settings = {"LVS_LAYOUT": str(layout or case("lvs_flow_layout.spice")),
                 "LVS_SOURCE": str(source or case("lvs_flow_source.v")),
                 "LVS_SCHEMATICS": " ".join(map(str, schematics or [case("lvs_flow_cells.spice")])),
-                "LVS_SETUP": str(setup), "LVS_REPORT": str(report)}
+                "LVS_SETUP": str(setup), "LVS_REPORT": str(report), "LVS_EMPTY": empty}
     result = subprocess.run([tool("netgen"), "-batch", "source", str(NETGEN)], cwd=tmp_path,
                             env=os.environ | settings, stdin=subprocess.DEVNULL, capture_output=True,
                             text=True, timeout=TIMEOUT)
@@ -132,6 +133,35 @@ def test_device_less_cells_are_flattened_on_the_source_side_only(tmp_path):
     assert "Flattening unmatched subcell chelvo_sc__probe_tap in circuit chelvo_block (1)(2 instances)" in text
     assert "Flattening" not in log
     assert "probe_tap" not in report.with_suffix(".json").read_text()
+
+
+def emptied_decap(tmp_path):
+    """The probe decap without devices in its schematic and without its subcircuit and instances in the layout."""
+    layout = case("lvs_flow_layout.spice").read_text()
+    start = layout.index(".subckt chelvo_sc__probe_decap")
+    layout = layout[:start] + layout[layout.index(".ends", start) + len(".ends\n"):]
+    layout = re.sub(r"^Xdecap_\d .*\n", "", layout, flags=re.M)
+    (tmp_path / "layout.spice").write_text(layout)
+    cells = changed(tmp_path, "lvs_flow_cells.spice", "XMN VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=1\n"
+                    "XMP VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.87 l=1\n", "")
+    return tmp_path / "layout.spice", cells
+
+
+def test_decap_emptied_on_both_sides_is_not_flattened(tmp_path):
+    # Only the cells in LVS_EMPTY may be flattened away. Were the decap
+    # among them, netgen would drop it and report a match.
+    layout, cells = emptied_decap(tmp_path)
+    status, log, report = run_netgen(tmp_path, layout=layout, schematics=[cells])
+    assert status == 0, log
+    assert verdict(log) == "Netlists do not match."
+    assert "Will not flatten these subcells: chelvo_sc__probe_decap chelvo_sc__probe_inv" in log
+
+    status, log, report = run_netgen(tmp_path, layout=layout, schematics=[cells],
+                                     empty=f"{EMPTY} chelvo_sc__probe_decap")
+    assert status == 0, log
+    assert verdict(log) == "Circuits match uniquely."
+    assert "Flattening unmatched subcell chelvo_sc__probe_decap in circuit chelvo_block (1)(3 instances)" \
+        in report.read_text()
 
 
 def test_missing_decap_is_a_mismatch(tmp_path):
@@ -195,14 +225,18 @@ def test_wrong_device_variant_is_a_mismatch_without_setup_errors(tmp_path):
     assert "errors reading the setup file" not in log
 
 
-def test_netgen_refuses_an_empty_schematic_list(tmp_path):
+@pytest.mark.parametrize("name, message", [("LVS_SCHEMATICS", "LVS_SCHEMATICS names no schematic"),
+                                           ("LVS_EMPTY", "LVS_EMPTY names no cell that the library declares empty")])
+def test_netgen_refuses_an_empty_list(tmp_path, name, message):
     report = tmp_path / "probe.out"
     settings = {"LVS_LAYOUT": str(case("lvs_flow_layout.spice")), "LVS_SOURCE": str(case("lvs_flow_source.v")),
-                "LVS_SCHEMATICS": "", "LVS_REPORT": str(report)}
-    result = subprocess.run([tool("netgen"), "-batch", "source", str(NETGEN)], cwd=ROOT, env=os.environ | settings,
+                "LVS_SCHEMATICS": str(case("lvs_flow_cells.spice")), "LVS_EMPTY": EMPTY, "LVS_REPORT": str(report)}
+    environment = os.environ | settings
+    environment.pop(name)
+    result = subprocess.run([tool("netgen"), "-batch", "source", str(NETGEN)], cwd=ROOT, env=environment,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT)
     assert result.returncode == 1
-    assert "netgen_block: LVS_SCHEMATICS names no schematic" in result.stderr
+    assert f"netgen_block: {message}" in result.stderr
     assert not report.exists()
 
 
@@ -240,14 +274,35 @@ def run_magic(run, arguments=(), rcfile=True, **settings):
     return result.returncode, result.stdout + result.stderr
 
 
-def alone(gds_dir, run, cell):
-    status, log = run_magic(run, [cell], GDS_DIR=str(gds_dir), LVS_DIR=str(run / "lvs"))
+def alone(gds, run, cell):
+    status, log = run_magic(run, [cell], BLOCK_GDS=str(gds), LVS_DIR=str(run / "lvs"))
     return status, log, run / "lvs" / "alone" / f"{cell}.spice"
 
 
+def placed_block(path, sources, unplaced=()):
+    """A block GDS that places the cell of each source GDS once and holds those of unplaced unused."""
+    layout = db.Layout()
+    layout.dbu = RULES.dbu
+    top = layout.create_cell("chelvo_block")
+    for index, source in enumerate(sources):
+        layout.read(str(source))
+        cell = layout.cell(pathlib.Path(source).stem)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(index * 10000, 0)))
+    for source in unplaced:
+        layout.read(str(source))
+    gds = path / "final.gds"
+    layout.write(str(gds))
+    return gds
+
+
+@pytest.fixture(scope="module")
+def library_block(built, tmp_path_factory):
+    return placed_block(tmp_path_factory.mktemp("block"), [built / f"{cell}.gds" for cell in (INV, TAP, FILL)])
+
+
 @pytest.mark.parametrize("cell", [TAP, FILL])
-def test_device_less_cell_alone_is_an_empty_subcircuit_with_the_schematic_ports(built, tmp_path, cell):
-    status, log, netlist = alone(built, tmp_path, cell)
+def test_device_less_cell_alone_is_an_empty_subcircuit_with_the_schematic_ports(library_block, tmp_path, cell):
+    status, log, netlist = alone(library_block, tmp_path, cell)
     assert status == 0, log[-2000:]
     ports, body = subckt(netlist, cell)
     schematic_ports, schematic_body = subckt(SCHEMATICS / f"{cell}.spice", cell)
@@ -256,8 +311,8 @@ def test_device_less_cell_alone_is_an_empty_subcircuit_with_the_schematic_ports(
     assert len(subckt_lines(netlist)) == 1
 
 
-def test_cell_alone_keeps_its_devices(built, tmp_path):
-    status, log, netlist = alone(built, tmp_path, INV)
+def test_cell_alone_keeps_its_devices(library_block, tmp_path):
+    status, log, netlist = alone(library_block, tmp_path, INV)
     assert status == 0, log[-2000:]
     ports, body = subckt(netlist, INV)
     assert ports == subckt(SCHEMATICS / f"{INV}.spice", INV)[0]
@@ -265,7 +320,7 @@ def test_cell_alone_keeps_its_devices(built, tmp_path):
 
 
 def probe_cell(path, labels):
-    """A cell of two met1 boxes 1 um apart, with one label on each given box."""
+    """A block placing a cell of two met1 boxes 1 um apart, with one label on each given box."""
     layout = db.Layout()
     layout.dbu = RULES.dbu
     cell = layout.create_cell(PROBE)
@@ -276,11 +331,12 @@ def probe_cell(path, labels):
         if index < len(labels):
             cell.shapes(label).insert(db.Text(labels[index], db.Trans(box.center().x, box.center().y)))
     layout.write(str(path / f"{PROBE}.gds"))
+    return placed_block(path, [path / f"{PROBE}.gds"])
 
 
 def test_label_on_two_unconnected_nodes_stops_the_extraction(tmp_path):
-    probe_cell(tmp_path, ["VGND", "VGND"])
-    status, log, netlist = alone(tmp_path, tmp_path / "run", PROBE)
+    gds = probe_cell(tmp_path, ["VGND", "VGND"])
+    status, log, netlist = alone(gds, tmp_path / "run", PROBE)
     assert status == 1
     assert 'Label "VGND" attached to more than one unconnected node' in log
     assert f'lvs_block: extraction of {PROBE} warns: Label "VGND" attached to more than one unconnected node' in log
@@ -288,17 +344,27 @@ def test_label_on_two_unconnected_nodes_stops_the_extraction(tmp_path):
 
 
 def test_cell_without_labels_is_refused(tmp_path):
-    probe_cell(tmp_path, [])
-    status, log, netlist = alone(tmp_path, tmp_path / "run", PROBE)
+    gds = probe_cell(tmp_path, [])
+    status, log, netlist = alone(gds, tmp_path / "run", PROBE)
     assert status == 1
     assert f"lvs_block: {PROBE} has no label" in log
     assert not netlist.exists()
 
 
-def test_missing_cell_gds_is_refused(tmp_path):
-    status, log, netlist = alone(tmp_path, tmp_path / "run", INV)
+def test_cell_alone_without_block_gds_is_refused(tmp_path):
+    status, log, netlist = alone(tmp_path / "final.gds", tmp_path / "run", INV)
     assert status == 1
-    assert f"lvs_block: cannot read {tmp_path / f'{INV}.gds'}" in log
+    assert f"lvs_block: cannot read {tmp_path / 'final.gds'}" in log
+    assert not netlist.exists()
+
+
+def test_cell_that_the_block_does_not_place_is_refused(built, tmp_path):
+    # The tap is in the GDS but not placed in the block
+    gds = placed_block(tmp_path, [built / f"{INV}.gds"], unplaced=[built / f"{TAP}.gds"])
+    status, log, netlist = alone(gds, tmp_path / "run", TAP)
+    assert status == 1
+    assert f"lvs_block: {gds} places no {TAP} in chelvo_block" in log
+    assert not netlist.exists()
 
 
 def test_missing_block_gds_is_refused(tmp_path):
@@ -365,7 +431,7 @@ def test_block_label_joined_only_through_a_subcell_stops_the_extraction(built, t
     status, log = run_magic(tmp_path / "run", BLOCK_GDS=str(gds), LVS_DIR=str(tmp_path / "lvs"))
     assert status == 1
     assert 'Label "VGND" attached to more than one unconnected node' in log
-    assert "lvs_block: extraction of chelvo_block gave 2 warnings" in log
+    assert 'lvs_block: extraction of chelvo_block warns: Label "VGND" attached to more than one unconnected node' in log
     assert not (tmp_path / "lvs" / "chelvo_block.spice").exists()
 
 
@@ -404,11 +470,14 @@ def test_duplicate_ports_fault_repeats_the_supplies_on_the_block_line(built, tmp
 # what the real tool would, so that the test sees which steps make runs.
 FAKE_MAGIC = """#!/bin/sh
 for argument; do last=$argument; done
+[ -f "$BLOCK_GDS" ] || { echo "lvs_block: cannot read $BLOCK_GDS"; exit 1; }
 if [ "$last" = flow/lvs_block.tcl ]; then
     echo "magic block" >>"$FAKE_CALLS"
-    echo ".subckt chelvo_block" >"$LVS_DIR/chelvo_block.spice"
+    printf '.subckt chelvo_block A Y\\nX0 A n1 chelvo_sc__inv_1\\nX1 n1 Y chelvo_sc__inv_1\\n.ends\\n' \\
+        >"$LVS_DIR/chelvo_block.spice"
 else
     echo "magic $last" >>"$FAKE_CALLS"
+    [ "$last" != "$FAKE_UNPLACED" ] || { echo "lvs_block: $BLOCK_GDS places no $last in chelvo_block"; exit 1; }
     mkdir -p "$LVS_DIR/alone"
     echo ".subckt $last" >"$LVS_DIR/alone/$last.spice"
 fi
@@ -420,28 +489,42 @@ if [ -n "$FAKE_SETUP_ERROR" ]; then
     echo "Error netgen/chelvo_setup.tcl:12 (ignoring), $FAKE_SETUP_ERROR"
     echo "Warning:  There were errors reading the setup file"
 fi
-echo "Final result: Circuits match uniquely." >"$LVS_REPORT"
+echo "Cells declared empty: $LVS_EMPTY" >"$LVS_REPORT"
+echo "Final result: Circuits match uniquely." >>"$LVS_REPORT"
 echo "[]" >"${LVS_REPORT%.out}.json"
 echo "netgen_block: Circuits match uniquely."
 """
 
+# The fake audit writes the one report line that the grep count of
+# GREP_MASTER=chelvo_sc__inv_1 is compared with.
 FAKE_PYTHON = """#!/bin/sh
 case "$*" in
     *stream_gds.py*) echo "stream" >>"$FAKE_CALLS"; touch build/block/final.gds ;;
-    *"chelvo.lvs audit"*) echo "audit" >>"$FAKE_CALLS" ;;
+    *"chelvo.lvs audit"*"--comparison build/lvs/chelvo_block.out"*)
+        echo "audit" >>"$FAKE_CALLS"
+        rm -f build/reports/lvs_audit.txt
+        [ -n "$FAKE_NO_REPORT" ] ||
+            echo "  chelvo_sc__inv_1 ${FAKE_AUDIT_COUNTS:-2 2} netlist" >build/reports/lvs_audit.txt ;;
+    *"import CELLS"*)
+        [ -z "$FAKE_NO_LIBRARY" ] || exit 1
+        case "$*" in
+            *.empty*) echo "chelvo_sc__tap_1" ;;
+            *) echo "chelvo_sc__inv_1 chelvo_sc__tap_1" ;;
+        esac ;;
     *) echo "python $*" >>"$FAKE_CALLS"; exit 1 ;;
 esac
 """
 
 CELL_NAMES = ["chelvo_sc__inv_1", "chelvo_sc__tap_1"]
-INPUTS = ["flow/lvs_block.tcl", "flow/netgen_block.tcl", "netgen/chelvo_setup.tcl",
+INPUTS = ["flow/lvs_block.tcl", "flow/netgen_block.tcl", "netgen/chelvo_setup.tcl", "chelvo/library.py",
           "schematics/chelvo_sc__inv_1.spice", "schematics/chelvo_sc__tap_1.spice",
           "build/block/final.def", "build/block/final.v", "build/block/final.gds"] + \
          [f"build/gds/{cell}.gds" for cell in CELL_NAMES]
+VERILOG = " chelvo_sc__inv_1 first (.A(A), .Y(n1));\n chelvo_sc__inv_1 second (.A(n1), .Y(Y));\n"
 
 
 class Tree:
-    """A copy of the Makefile with empty inputs and fake tools."""
+    """A copy of the Makefile with empty inputs, two inverters in the Verilog and fake tools."""
 
     def __init__(self, path):
         self.path = path
@@ -449,6 +532,7 @@ class Tree:
         for name in INPUTS:
             (path / name).parent.mkdir(parents=True, exist_ok=True)
             (path / name).write_text("")
+        (path / "build/block/final.v").write_text(VERILOG)
         self.tools = {}
         for name, text in [("magic", FAKE_MAGIC), ("netgen", FAKE_NETGEN), ("python", FAKE_PYTHON)]:
             script = path / "fake" / name
@@ -472,7 +556,8 @@ class Tree:
     def make(self, *arguments, **settings):
         self.calls.write_text("")
         command = ["make", "-C", str(self.path), "lvs-block", f"MAGIC={self.tools['magic']}",
-                   f"NETGEN={self.tools['netgen']}", f"PYTHON={self.tools['python']}", "MAGICRC=rc", *arguments]
+                   f"NETGEN={self.tools['netgen']}", f"PYTHON={self.tools['python']}", "MAGICRC=rc",
+                   "GREP_MASTER=chelvo_sc__inv_1", *arguments]
         result = subprocess.run(command, env=os.environ | {"FAKE_CALLS": str(self.calls)} | settings,
                                 capture_output=True, text=True, timeout=TIMEOUT)
         return result.returncode, result.stdout + result.stderr, self.calls.read_text().splitlines()
@@ -489,6 +574,8 @@ def tree(tmp_path):
     status, log, calls = tree.make()
     assert status == 0, log
     assert calls == EXTRACTION + [ALL_SCHEMATICS, "audit"]
+    assert "lvs-block: grep counts 2 chelvo_sc__inv_1 in final.v and 2 in the layout netlist, the audit 2 2" in log
+    assert "Cells declared empty: chelvo_sc__tap_1" in (tree.path / "build/lvs/chelvo_block.out").read_text()
     tree.age()
     return tree
 
@@ -519,6 +606,47 @@ def test_make_reruns_magic_after_a_change_to_the_extraction_script(tree):
     status, log, calls = tree.make()
     assert status == 0, log
     assert calls == EXTRACTION + [ALL_SCHEMATICS, "audit"]
+
+
+def test_make_reruns_the_cells_alone_and_netgen_after_a_change_to_the_library(tree):
+    tree.touch("chelvo/library.py")
+    status, log, calls = tree.make()
+    assert status == 0, log
+    assert calls == EXTRACTION[1:] + [ALL_SCHEMATICS, "audit"]
+
+
+def test_make_stops_at_a_cell_that_the_block_does_not_place(tree):
+    tree.touch("chelvo/library.py")
+    status, log, calls = tree.make(FAKE_UNPLACED="chelvo_sc__inv_1")
+    assert status != 0
+    assert "lvs_block: build/block/final.gds places no chelvo_sc__inv_1 in chelvo_block" in log
+    assert "lvs-block: extraction of chelvo_sc__inv_1 alone failed" in log
+    assert calls == ["magic chelvo_sc__inv_1"]
+
+
+@pytest.mark.parametrize("name, message", [("chelvo/library.py", "no cell list from chelvo.library"),
+                                           ("netgen/chelvo_setup.tcl", "no list of empty cells from chelvo.library")])
+def test_make_stops_without_the_cell_lists(tree, name, message):
+    tree.touch(name)
+    status, log, calls = tree.make(FAKE_NO_LIBRARY="1")
+    assert status != 0
+    assert f"lvs-block: {message}" in log
+    assert calls == []
+
+
+@pytest.mark.parametrize("counts", ["2 1", "1 2", "3 2"])
+def test_make_stops_when_the_audit_counts_otherwise_than_grep(tree, counts):
+    status, log, calls = tree.make(FAKE_AUDIT_COUNTS=counts)
+    assert status != 0
+    assert f"in the layout netlist, the audit {counts}" in log
+    assert "lvs-block: the audit's count of chelvo_sc__inv_1 differs from grep" in log
+
+
+def test_make_stops_when_the_audit_writes_no_report(tree):
+    status, log, calls = tree.make(FAKE_NO_REPORT="1")
+    assert status != 0
+    assert "lvs-block: the audit's count of chelvo_sc__inv_1 differs from grep" in log
+    assert calls == ["audit"]
 
 
 def test_make_restreams_the_block_after_a_change_to_a_cell_gds(tree):
