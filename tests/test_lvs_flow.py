@@ -319,6 +319,18 @@ def test_cell_alone_keeps_its_devices(library_block, tmp_path):
     assert sorted(line.split()[5] for line in body) == sorted(FETS)
 
 
+def test_decap_alone_keeps_its_tied_devices(built, tmp_path):
+    decap = "chelvo_sc__decap_4"
+    gds = placed_block(tmp_path, [built / f"{decap}.gds"])
+    status, log, netlist = alone(gds, tmp_path / "run", decap)
+    assert status == 0, log[-2000:]
+    assert f"lvs_block: {decap} has 2 devices with source and drain on one net" in log
+    ports, body = subckt(netlist, decap)
+    assert ports == subckt(SCHEMATICS / f"{decap}.spice", decap)[0]
+    tied = sorted((line.split()[1], line.split()[3], line.split()[5]) for line in body)
+    assert tied == [("VGND", "VGND", "sky130_fd_pr__nfet_01v8"), ("VPWR", "VPWR", "sky130_fd_pr__pfet_01v8_hvt")]
+
+
 def probe_cell(path, labels):
     """A block placing a cell of two met1 boxes 1 um apart, with one label on each given box."""
     layout = db.Layout()
