@@ -52,11 +52,12 @@ below.
      - ``pnr.tcl`` runs ``write_verilog -include_pwr_gnd`` after routing, and
        the LVS study takes that netlist as its source side. The audit also
        compares the instance count of every cell master.
-     - Not yet covered. The clean block LVS must pass the audit, and a source
-       with one tap instance removed must fail it. Both come with "LVS study:
-       own netgen setup, device-level block LVS and the audit of five faults,
-       with decap_4".
-     - ``plan:lvs_study``
+     - ``make lvs-block`` compares the routed GDS with ``final.v`` and
+       ``python3 -m chelvo.lvs audit`` passes it (139 instances of 6 masters
+       on each side, ``doc/reports/lvs_audit.txt``, compared by
+       ``rebuilt``). A source with one tap instance removed fails the audit
+       (``test_tap_dropped_from_source_fails`` in ``tests/test_lvs.py``).
+     - none
    * - DR-2
      - Magic leaves cells without devices out of a hierarchical extraction,
        and a tap labelled both VPB and VPWR extracts with two merged ports
@@ -68,14 +69,13 @@ below.
        rule reads "empty or missing on one side only, or unequal port counts".
        A cell without devices is extracted alone and must be empty, with
        exactly the ports of its schematic.
-     - In part. ``chelvo_sc__tap_1`` has only the pins VGND and VPWR in the
-       library, its LEF and its Verilog model, ties its wells inside, and goes
-       through ``signoff run signoff/chelvo.toml`` in CI. The audit test cases
-       (a tap with merged ports, a fill missing on one side only, and both
-       sides empty with equal ports, which passes) come with "LVS study: own
-       netgen setup, device-level block LVS and the audit of five faults, with
-       decap_4".
-     - ``plan:lvs_study``
+     - ``test_tap_with_unequal_port_counts_fails``,
+       ``test_fill_missing_on_one_side_fails`` and
+       ``test_clean_case_passes`` (both sides empty with equal ports) in
+       ``tests/test_lvs.py``, and
+       ``test_device_less_cell_alone_is_an_empty_subcircuit_with_the_schematic_ports``
+       in ``tests/test_lvs_flow.py``. The rule was narrowed further by LV-1.
+     - none
    * - DR-3
      - No step placed ``decap_4``, so ``routed`` would fail once the cell is in
        the library, and the block would hold no decap to show that the
@@ -88,12 +88,13 @@ below.
        four decaps.
      - In part. ``test_every_logic_row_cell_four_times`` in
        ``tests/test_block.py`` requires every library cell with a function
-       four times in the block's netlist, and ``routed`` in ``signoff run``
-       passed on the routed block (``make test`` on commit 67d9525 (2026-12-20)). The decaps come with "LVS study:
-       own netgen setup, device-level block LVS and the audit of five faults,
-       with decap_4", and the constant outputs with ``conb_1`` in the cells
-       of order 3.
-     - ``plan:lvs_study``, ``chelvo:goals:chelvo_sc__conb_1.area_um2``
+       four times in the block's netlist. ``flow/pnr.tcl`` stops when fewer
+       than four decaps are placed (``test_pnr_counts_the_decaps`` and
+       ``test_pnr_stops_on_fewer_than_four_decaps`` in
+       ``tests/test_block_flow.py``), and ``make block`` on commit 1f33d23
+       placed 45. The constant outputs come with ``conb_1`` in the cells of
+       order 3.
+     - ``chelvo:goals:chelvo_sc__conb_1.area_um2``
    * - DR-4
      - A one-site ``fill_1`` or ``tap_1`` has room for one rail mcon only
        (0.17 + 0.19 + 0.17 um is more than the 0.48 um site), and
@@ -183,9 +184,12 @@ below.
        ``libs.tech/combined``, and each run folder holds a ``.spiceinit``
        with ``set num_threads=1`` (``chelvo/characterise/decks.py`` and
        ``run.py``). CI runs at every landing, and each closing note gives its
-       time. The datasheet that records it, and the fault replays of the LVS
-       study, are not written yet.
-     - ``plan:comparison``, ``plan:lvs_study``
+       time. The four faults of the LVS study on the schematic side, the
+       setup and the extraction script rerun only netgen, or Magic and
+       netgen, on the copied build (``test_make_reruns_netgen_only_after_a_source_side_change``
+       and the other make tests in ``tests/test_lvs_flow.py``). The
+       datasheet that records the CI time is not written yet.
+     - ``plan:comparison``
    * - DR-10
      - With every width of the kit's ``inv_1`` scaled by one factor, the 0.85
        delay stretch needs 1.4 times the widths, which breaks the binding
@@ -279,9 +283,10 @@ are given in the table below. None of these parts is built yet.
        netlist written from the routed database, taps, decaps and fill
        included, and the audit of the LVS study runs on them too.
      - Not yet covered. ``lvs`` in the macros' ``signoff run`` and the audit
-       on each macro come with the macros and the LVS study.
+       on each macro come with the macros. The audit itself runs on the
+       routed block (DR-1).
      - ``plan:macro:incrementer_16_signoff``,
-       ``plan:macro:priority_16_signoff``, ``plan:lvs_study``
+       ``plan:macro:priority_16_signoff``
    * - DR-16
      - ``o21ai_1`` with series pfets twice as wide as those of ``inv_1``
        (2.4 um each) needs two fingers per device and five gates in the pfet
@@ -684,11 +689,10 @@ these parts is built yet.
      - The audit takes the count of every master without devices from the
        GDS hierarchy, and the count of the others from the extracted
        netlist.
-     - Not yet covered. An audit case with one tap removed from the
-       layout's GDS, which must fail, comes with "LVS study: own netgen
-       setup, device-level block LVS and the audit of five faults, with
-       decap_4".
-     - ``plan:lvs_study:tap_count``
+     - ``test_tap_count_from_gds_differs`` (one tap removed from the
+       layout's GDS, and one added) and ``test_netgen_drops_empty_taps_silently``
+       (netgen matches the same block) in ``tests/test_lvs.py``.
+     - none
    * - DR-24
      - OpenROAD-flow-scripts on a platform folder of the library as it was
        (no buffer, no tie) stopped in floorplan, placement, resizing and
@@ -863,9 +867,9 @@ repair are given in the table below.
        states where the review figures come from, and each section and row
        names its runs. Section 7 holds DR-18 to DR-24, each with its pending
        row.
-     - This table, and the rows ``plan:platform``,
-       ``plan:macro:no_sequential`` and ``plan:lvs_study:tap_count`` of
-       ``signoff/pending``.
+     - This table, and the rows ``plan:platform`` and
+       ``plan:macro:no_sequential`` of ``signoff/pending``. The row
+       ``plan:lvs_study:tap_count`` was closed when DR-23 was covered.
      - none
 
 9. Routed block, contacts and spacings
@@ -986,4 +990,146 @@ this project. The findings are given in the table below.
        (``make block`` on commit 340d355, 2026-12-20). No density check is
        made.
      - ``make block`` in CI, clean side only.
+     - none
+
+10. LVS study and the decoupling cell
+=====================================
+
+These findings were made while the block's device-level LVS, its audit and
+``decap_4`` were built, by running netgen 1.5.321 and Magic 8.3.629 on toy
+netlists, on the routed block and on the five fault patches, and by
+loosening each audit condition in scratch copies. LV-1 changed a rule of
+the plan, so it was given before the work to a reviewer who had no part in
+the study, together with the plan and the facts below. The reviewer ran the
+block and seven variants of it in a scratch folder and asked for the four
+changes that the Fix column lists. The findings are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending
+   * - LV-1
+     - Magic writes no instance of ``tap_1`` or ``fill_1``, so netgen
+       flattens them away on the source side of every clean run, with
+       "Flattening unmatched subcell chelvo_sc__tap_1 in circuit
+       chelvo_block (1)(5 instances)" in its comparison output only. Read
+       literally, the rule against a flatten of a library cell in the log
+       fails every clean block. Accepted for any cell empty on both sides,
+       it passed a ``decap_4`` emptied in its schematic and its layout,
+       which netgen then matched with no decap in the comparison.
+     - high
+     - The library declares ``tap_1`` and ``fill_1`` empty. The audit reads
+       the comparison output as well as the console log, and accepts a
+       flatten line only for a declared-empty cell, on side (1) of the top,
+       for exactly the instances of the Verilog, after a schematic replaced
+       the cell's Verilog placeholder, and while the layout netlist lacks
+       the cell. A cell not declared empty that is empty on both sides, and
+       any line that calls a library cell a black box, are findings. Each
+       cell is extracted alone from the block GDS as placed there, not from
+       its own GDS.
+     - ``test_netgen_flattens_an_emptied_decap_and_the_audit_fails``,
+       ``test_tap_flatten_that_cannot_stand_fails`` (count, side and
+       circuit), ``test_tap_flatten_without_a_replaced_placeholder_fails``,
+       ``test_tap_flatten_while_the_layout_netlist_holds_the_tap_fails``,
+       ``test_line_of_a_library_cell_in_either_log_fails`` and
+       ``test_netgen_tap_with_a_device_in_the_layout_only_fails`` in
+       ``tests/test_lvs.py``; ``make lvs-block`` on the clean block.
+     - none
+   * - LV-2
+     - netgen merges parallel instances of any class by default, so three
+       decaps in the layout matched two in the source. It also flattens a
+       cell whose instance counts differ and merges the devices of all its
+       instances, so a missing decap showed only as a width property error.
+     - high
+     - The setup starts with ``property parallel none`` and enables
+       parallel merging for the two FET classes only.
+       ``flow/netgen_block.tcl`` names every library cell of both netlists
+       but the declared-empty ones in ``-noflatten``, so a missing or extra
+       decap is a count mismatch.
+     - ``test_missing_decap_is_a_mismatch`` and
+       ``test_extra_decap_is_a_mismatch`` in ``tests/test_lvs_flow.py``.
+     - none
+   * - LV-3
+     - With the schematic of ``inv_1`` not read, netgen calls the cell a
+       black box, will not flatten it, and reports "Circuits match
+       uniquely". With the schematic emptied, it matches with no black-box
+       line at all.
+     - high
+     - The audit fails a library cell missing or empty on one side only,
+       and any black-box line. The fault ``empty_placeholder`` plants the
+       first case.
+     - ``test_netgen_black_box_of_a_missing_schematic_fails`` and
+       ``test_empty_on_one_side_fails`` in ``tests/test_lvs.py``; the fault
+       ``empty_placeholder`` in ``faults`` of ``signoff run``.
+     - none
+   * - LV-4
+     - Magic 8.3.629 writes each port name of a subcircuit once, whatever
+       the labels and port indices, so no option of ``extract``,
+       ``ext2spice`` or ``port`` repeats VGND or VPWR on the block's
+       ``.subckt`` line as the channel log's entry of 11/30/2020 shows.
+     - low
+     - The fault ``duplicate_ports`` rewrites the block's ``.subckt`` line
+       after ext2spice, one name for every port label. netgen then prints
+       "Duplicate pin VGND" and still matches. The audit refuses the
+       repeated names.
+     - ``test_duplicate_ports_fault_repeats_the_supplies_on_the_block_line``
+       in ``tests/test_lvs_flow.py``; the fault ``duplicate_ports``.
+     - none
+   * - LV-5
+     - Magic warns "device missing 1 terminal" for each device of
+       ``decap_4``, whose source and drain are one net, and the block
+       extraction stopped on any warning. The warning is also what a gate
+       that fails to cross its diffusion would give.
+     - medium
+     - ``flow/lvs_block.tcl`` reads Magic's saved feedback and accepts only
+       that message, counting the devices. netgen then compares each such
+       device, source and drain on one net, with the schematic's, so a
+       gate that does not cross its diffusion is a mismatch. Every other
+       warning still stops the extraction.
+     - ``test_decap_alone_keeps_its_tied_devices`` and
+       ``test_label_on_two_unconnected_nodes_stops_the_extraction`` in
+       ``tests/test_lvs_flow.py``.
+     - none
+   * - LV-6
+     - The npc boxes of the two gate contacts of ``decap_4``, merged across
+       their gap, left a neck of 0.18 um, below npc.1. Only ``drc`` in
+       ``signoff run`` found it, in the cell, in the abutment rows and 45
+       times in the routed block. No unit test checks npc width.
+     - medium
+     - One npc box spans both gate contacts.
+     - ``drc``, ``abutment`` and ``routed`` in ``signoff run``.
+     - none
+   * - LV-7
+     - The capacitance of ``decap_4`` against ``sky130_fd_sc_hd__decap_4``
+       must be at least 1.25 times. With preferred spacings throughout,
+       the gate area gives 1.262 times on the schematics alone, and for the
+       drawn cell the extracted netlists read lower than the schematics
+       (1.307 against 1.340 at tt). The drawn cell takes
+       the least poly spacing between the nfet's end cap and the pfet's
+       gate contact and the least licon-to-gate spacing, for a gate area of
+       2.01 um2.
+     - medium
+     - None yet. An AC run at 1 MHz in a scratch folder, not committed, on
+       both cells' ``signoff extract`` netlists, gave 1.307 at tt, 1.306 at
+       ss and 1.308 at ff. The bench ``compare_decap_4`` comes with the
+       cells of order 3.
+     - None yet.
+     - ``chelvo:spec:decap_4_cap``
+   * - LV-8
+     - ``filler_placement`` takes the widest filler that fits whatever the
+       order of its list. With ``fill_1`` listed first in a scratch copy it
+       placed the same 45 decaps, so the order in ``flow/pnr.tcl`` does not
+       by itself give decaps their place.
+     - low
+     - ``flow/pnr.tcl`` lists ``decap_4`` first and stops when fewer than
+       four are placed, which is the figure that matters.
+     - ``test_pnr_stops_on_fewer_than_four_decaps`` in
+       ``tests/test_block_flow.py``.
      - none

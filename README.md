@@ -38,7 +38,7 @@ The LEF abstracts carry antenna figures for OpenROAD's antenna check and repair.
 
 ## 2. Building and testing
 
-On a fresh machine with the tools of section 6, the library is built and signed off by
+On a fresh machine with the tools of section 7, the library is built and signed off by
 
     make
 
@@ -109,7 +109,34 @@ Two reports show how far the cells reach the generator's goals of redundant cont
 
 `python3 -m chelvo.spacing` lists, for every cell and every spacing and separation rule of the table, the edge pairs that lie below the preferred value, judged in a row of abutted copies. It judges nothing, and a pair below the minimum is a matter for `signoff`'s DRC. In the committed report only `maj3_1`, `a21oi_1` and `decap_4` use spacings below preferred, and no pair lies below its minimum.
 
-## 6. Tools
+## 6. LVS study
+
+The routed block is also compared at device level by the project's own flow, because the kit's netgen flow hides the faults that the SKY130 LVS channel log, July to December 2020, describes. `make lvs-block` runs the steps below on the block of section 4. Each step is a file target, so a change to a schematic or the setup reruns only netgen and the audit, and nothing reruns place and route or characterisation.
+
+| Step        | Tool and input                                                                   | Output                              |
+|-------------|----------------------------------------------------------------------------------|-------------------------------------|
+| Extraction  | Magic, `flow/lvs_block.tcl`, on `build/block/final.gds` with the routed vias read flat and every label a port | `build/lvs/chelvo_block.spice`      |
+| Cells alone | the same script, each library cell as placed in `final.gds`                      | `build/lvs/alone/CELL.spice`        |
+| Comparison  | netgen, `flow/netgen_block.tcl`, the layout netlist against `final.v` and `schematics/*.spice` with `netgen/chelvo_setup.tcl` | `chelvo_block.out`, `chelvo_block.json`, `netgen.log` |
+| Audit       | `python3 -m chelvo.lvs audit` on all of the above and the GDS hierarchy          | `build/reports/lvs_audit.txt`       |
+
+The setup describes `nfet_01v8` and `pfet_01v8_hvt` (source and drain permutable, fingers merged in parallel, w and l within 1e-4) and ignores and flattens no cell. Parallel merging of any other class is switched off, and the netgen script names every library cell that holds devices in `-noflatten`, so one decap too many or too few is a count mismatch. The extraction stops on every Magic warning except the missing terminal of a device whose source and drain are one net, as in `decap_4`.
+
+The audit fails, whatever netgen's verdict, on any of the rules below.
+
+| Rule | Fails on                                                                                              |
+|------|-------------------------------------------------------------------------------------------------------|
+| 1    | a library cell missing or empty on one side only, or with other port names, or empty on both sides without being declared empty in the library |
+| 2    | a name repeated on a `.subckt` line                                                                   |
+| 3    | an `M` card, or a model without the `sky130_fd_pr__` prefix                                          |
+| 4    | an `ignore` or `flatten` of a library cell in the setup, a flatten or black box of one in either netgen log, but for the flatten of a declared-empty cell described below |
+| 5    | device models counted per cell that differ between the two netlists                                   |
+| 6    | instance counts per master that differ between layout and source                                      |
+| 7    | any mismatch in netgen's JSON report or final result                                                  |
+
+Magic writes no instance of a cell without devices (`tap_1`, `fill_1`), so their layout counts are taken from the GDS hierarchy and the rest from the layout netlist. Each is extracted alone and must be an empty subcircuit with exactly its schematic's ports. netgen flattens these cells away on the source side of every clean run. The audit accepts that line only for a cell that the library declares empty, on the source side of the top, for exactly the Verilog's instances, after a schematic replaced the cell's Verilog placeholder, and while the layout netlist lacks the cell. After the audit, `make lvs-block` counts one master (`GREP_MASTER`, `decap_4` by default) in `final.v` and in the layout netlist with `grep` and requires the audit's two counts. The committed report is `doc/reports/lvs_audit.txt`, and `doc/lvs_study.rst` states what it read and found on the clean block.
+
+## 7. Tools
 
 The project needs the following tools on the PATH, with the SKY130 process kit (`sky130A`) under `$PDK_ROOT`.
 
@@ -122,7 +149,7 @@ The project needs the following tools on the PATH, with the SKY130 process kit (
 | OpenROAD                   | place and route of the block                          |
 | Python 3.11                | generators and tests, with the packages of `requirements.txt` |
 
-## 7. Sign-off
+## 8. Sign-off
 
 `make` ends with `signoff run signoff/chelvo.toml`. Only a last line of `SIGNOFF PASS` means that the library is signed off. A last line of `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, with its reason. That file is the one list of what is not met yet, and no release is made while it holds a row. The locked specification lies in `signoff/chelvo.limits.toml` and `signoff/primitives.limits.toml`, which are kept equal to the project's lock.
 
@@ -139,3 +166,8 @@ Each fault of the project is planted by `signoff`'s check `faults` in a copy of 
 | `energy_entry` | one energy entry of `maj3_1` written 1.3 times its measured value    | the characteriser's read-back      |
 | `pfet_svt`     | no `hvtp` over the pfets, which then extract as `pfet_01v8`           | `lvs`                              |
 | `single_cut`   | the A stack of `inv_1` drawn with one mcon                           | `python3 -m chelvo.redundancy`     |
+| `empty_placeholder` | the schematic of `inv_1` left out of the block LVS              | the audit (rule 1)                 |
+| `duplicate_ports` | the block's `.subckt` line written with one name for every port label, so VGND and VPWR appear twice | the audit (rule 2) |
+| `m_devices`    | the schematic of `inv_1` written with M cards and short model names   | the audit (rule 3)                 |
+| `ignored_tap`  | `ignore class chelvo_sc__tap_1` added to the netgen setup             | the audit (rule 4)                 |
+| `wrong_variant` | the patch of `pfet_svt`, judged by `make lvs-block`                  | the audit (rule 5)                 |
