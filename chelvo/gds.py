@@ -1,5 +1,5 @@
 # ======================================================================
-# gds.py   One cell read from its GDS, with its outline
+# gds.py   Cells read from GDS: outline and placements
 # ======================================================================
 
 import collections
@@ -14,8 +14,7 @@ class GdsError(Exception):
     """A cell's GDS cannot be read, or the cell lacks its outline."""
 
 
-def read_cell(path, name, rules):
-    """The layout and cell of name in the GDS at path, in the rule table's database unit."""
+def read_layout(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise GdsError(f"{path}: no such GDS file")
@@ -25,6 +24,12 @@ def read_cell(path, name, rules):
     except RuntimeError as error:
         reason = str(error).splitlines()[0] if str(error) else "unreadable"
         raise GdsError(f"{path}: cannot read GDS ({reason})") from None
+    return layout
+
+
+def read_cell(path, name, rules):
+    """The layout and cell of name in the GDS at path, in the rule table's database unit."""
+    layout = read_layout(path)
     if abs(layout.dbu - rules.dbu) > 1e-9:
         raise GdsError(f"{path}: database unit is {layout.dbu} um, expected {rules.dbu} um")
     cell = layout.cell(name)
@@ -45,15 +50,7 @@ def outline(layout, cell, rules, path=""):
 def placements(path, top):
     """How often each cell is placed under top, counted through the hierarchy
     and through arrays."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise GdsError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "unreadable"
-        raise GdsError(f"{path}: cannot read GDS ({reason})") from None
+    layout = read_layout(path)
     if layout.cell(top) is None:
         raise GdsError(f"{path}: no top cell {top} in the GDS")
 
