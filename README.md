@@ -120,7 +120,7 @@ The routed block is also compared at device level by the project's own flow, bec
 | Comparison  | netgen, `flow/netgen_block.tcl`, the layout netlist against `final.v` and `schematics/*.spice` with `netgen/chelvo_setup.tcl` | `chelvo_block.out`, `chelvo_block.json`, `netgen.log` |
 | Audit       | `python3 -m chelvo.lvs audit` on all of the above and the GDS hierarchy          | `build/reports/lvs_audit.txt`       |
 
-The setup describes `nfet_01v8` and `pfet_01v8_hvt` (source and drain permutable, fingers merged in parallel, w and l within 1e-4) and ignores and flattens no cell. Parallel merging of any other class is switched off, and the netgen script names every library cell that holds devices in `-noflatten`, so one decap too many or too few is a count mismatch. The extraction stops on every Magic warning except the missing terminal of a device whose source and drain are one net, as in `decap_4`.
+The setup describes `nfet_01v8` and `pfet_01v8_hvt` (source and drain permutable, fingers merged in parallel, w and l within 1e-4) and ignores and flattens no cell. Parallel merging of any other class is switched off, and the netgen script names every library cell that the library does not declare empty in `-noflatten`, so one decap too many or too few is a count mismatch. The extraction stops on every Magic warning except the missing terminal of a device whose source and drain are one net, as in `decap_4`.
 
 The audit fails, whatever netgen's verdict, on any of the rules below.
 
