@@ -13,7 +13,7 @@ import time
 import klayout.db as db
 import pytest
 
-from chelvo import rules
+from chelvo import lvs, rules
 
 ROOT       = pathlib.Path(__file__).resolve().parent.parent
 CASES      = ROOT / "tests" / "cases"
@@ -54,12 +54,10 @@ def subckt_lines(path):
 
 
 def subckt(path, name):
-    """Ports and body lines of one subcircuit of a SPICE file."""
-    text = re.sub(r"\n\+", " ", pathlib.Path(path).read_text())
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    assert match, f"{path} holds no subcircuit {name}"
-    body = [line for line in match[2].splitlines() if line.strip() and not line.startswith("*")]
-    return match[1].split(), body
+    """Ports and elements of one subcircuit, read as the audit reads it."""
+    subcircuits = lvs.read_spice(path)
+    assert name in subcircuits, f"{path} holds no subcircuit {name}"
+    return subcircuits[name].ports, subcircuits[name].elements
 
 
 # ======================================================================
@@ -316,7 +314,7 @@ def test_cell_alone_keeps_its_devices(library_block, tmp_path):
     assert status == 0, log[-2000:]
     ports, body = subckt(netlist, INV)
     assert ports == subckt(SCHEMATICS / f"{INV}.spice", INV)[0]
-    assert sorted(line.split()[5] for line in body) == sorted(FETS)
+    assert sorted(element.model for element in body) == sorted(FETS)
 
 
 def test_decap_alone_keeps_its_tied_devices(built, tmp_path):
@@ -327,7 +325,7 @@ def test_decap_alone_keeps_its_tied_devices(built, tmp_path):
     assert f"lvs_block: {decap} has 2 devices with source and drain on one net" in log
     ports, body = subckt(netlist, decap)
     assert ports == subckt(SCHEMATICS / f"{decap}.spice", decap)[0]
-    tied = sorted((line.split()[1], line.split()[3], line.split()[5]) for line in body)
+    tied = sorted((element.nets[0], element.nets[2], element.model) for element in body)
     assert tied == [("VGND", "VGND", "sky130_fd_pr__nfet_01v8"), ("VPWR", "VPWR", "sky130_fd_pr__pfet_01v8_hvt")]
 
 
@@ -434,7 +432,7 @@ def test_block_ports_are_its_labels_and_vias_are_flat(built, tmp_path):
     netlist = tmp_path / "lvs" / "chelvo_block.spice"
     ports, body = subckt(netlist, "chelvo_block")
     assert ports == ["A", "VGND", "VPWR", "Y"]
-    assert [line.split()[-1] for line in body] == [INV]
+    assert [element.model for element in body] == [INV]
     assert [line[1] for line in subckt_lines(netlist)] == [INV, "chelvo_block"]
 
 
