@@ -135,9 +135,10 @@ $(LVS)/chelvo_block.out: $(LVS)/chelvo_block.spice $(BLOCK)/final.v $(LVS_SCHEMA
 	LVS_REPORT=$@ LVS_SCHEMATICS="$(LVS_SCHEMATICS)" LVS_EMPTY="$$empty" \
 	$(NETGEN) -batch source flow/netgen_block.tcl </dev/null >$(LVS)/netgen.log 2>&1 \
 	    || { rm -f $@; tail -n 20 $(LVS)/netgen.log; echo "lvs-block: netgen did not run"; exit 1; }
-	! grep -q 'errors reading the setup file' $(LVS)/netgen.log \
-	    || { rm -f $@; grep '^Error' $(LVS)/netgen.log; echo "lvs-block: netgen skipped part of the setup"; exit 1; }
 	grep '^netgen_block:' $(LVS)/netgen.log
+
+# A setup line that netgen skips is left to the audit, which names it
+# beside what else differs, and make stops after the audit in any case.
 
 lvs-block: $(LVS)/chelvo_block.spice $(LVS)/alone.done $(LVS)/chelvo_block.out
 	mkdir -p build/reports
@@ -150,6 +151,8 @@ lvs-block: $(LVS)/chelvo_block.spice $(LVS)/alone.done $(LVS)/chelvo_block.out
 	audit=$$(awk '$$1 == "$(GREP_MASTER)" && $$2 ~ /^[0-9]+$$/ { print $$2, $$3 }' build/reports/lvs_audit.txt); \
 	echo "lvs-block: grep counts $$source $(GREP_MASTER) in final.v and $$layout in the layout netlist, the audit $$audit"; \
 	test "$$source $$layout" = "$$audit" || { echo "lvs-block: the audit's count of $(GREP_MASTER) differs from grep"; exit 1; }
+	@! grep -q 'errors reading the setup file' $(LVS)/netgen.log \
+	    || { grep '^Error' $(LVS)/netgen.log; echo "lvs-block: netgen skipped part of the setup"; exit 1; }
 
 FORCE:
 

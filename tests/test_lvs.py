@@ -4,6 +4,7 @@
 
 import json
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -23,6 +24,7 @@ TAP  = "chelvo_sc__tap_1"
 FILL = "chelvo_sc__fill_1"
 DECAP = "chelvo_sc__decap_4"
 
+NFET = "sky130_fd_pr__nfet_01v8"
 HVT = "sky130_fd_pr__pfet_01v8_hvt"
 SVT = "sky130_fd_pr__pfet_01v8"
 
@@ -151,9 +153,10 @@ def test_clean_case_report(case):
     assert [TAP, "2", "2", "GDS", "hierarchy"] in rows
     assert [FILL, "1", "1", "GDS", "hierarchy"] in rows
     assert [INV, "2", "2", "netlist"] in rows
-    assert [INV, HVT, "1", "1"] in rows
+    assert [INV, HVT, "0.15", "1.2", "1.2"] in rows
+    assert [INV, HVT, "1", "1", "1", "1"] in rows
     assert [TAP, "VGND", "VPWR", "VGND", "VPWR"] in rows
-    assert ["permute", "2"] in rows and ["foreach", "2"] in rows
+    assert ["permute", "4"] in rows and ["property", "15"] in rows
     assert "Final result: Circuits match uniquely." in text
     assert ["Devices", "2", "2"] in rows and ["Nets", "5", "5"] in rows
     assert ["netgen", "comparison", str(case.comparison)] in rows
@@ -223,6 +226,30 @@ def test_source_pin_missing_from_schematic_fails(case):
     case.edit(case.source, "chelvo_sc__tap_1 TAP_0 (.VGND(VGND),", "chelvo_sc__tap_1 TAP_0 (.VGND(VGND), .VPB(VPWR),")
     found = case.findings()
     assert rules(found) == [(1, TAP)] and "VPB, which the schematic lacks" in found[0].detail
+
+
+@pytest.mark.parametrize("edit, how", [(".VPWR(VPWR));", ");"), (".VPWR(VPWR));", ".VPWR());")],
+                         ids=["left out", "unconnected"])
+def test_tap_pin_missing_from_the_source_is_named(case, edit, how):
+    text = case.source.read_text()
+    start = text.index("chelvo_sc__tap_1 TAP_1")
+    end = text.index(edit, start)
+    case.source.write_text(text[:end] + how + text[end + len(edit):])
+    found = case.findings()
+    assert rules(found) == [(1, TAP)]
+    kind = "no" if how == ");" else "an unconnected"
+    assert found[0].detail == f"missing pin: 1 instance in the source with {kind} pin VPWR: TAP_1 (line 18)"
+
+
+def test_pins_missing_from_many_instances_are_one_finding(case):
+    case.edit(case.source, "chelvo_sc__tap_1 TAP_0 (.VGND(VGND),\n    .VPWR(VPWR));",
+              "chelvo_sc__tap_1 TAP_0 (.VGND(VGND));")
+    case.edit(case.source, "chelvo_sc__tap_1 TAP_1 (.VGND(VGND),\n    .VPWR(VPWR));",
+              "chelvo_sc__tap_1 TAP_1 (.VGND(VGND));")
+    found = case.findings()
+    assert rules(found) == [(1, TAP)]
+    assert found[0].detail.startswith("missing pin: 2 instances in the source with no pin VPWR: TAP_0 (line 16), "
+                                      "TAP_1 (line 17)")
 
 
 @pytest.mark.parametrize("side", ["source", "layout"])
@@ -368,6 +395,13 @@ def test_channel_log_subcircuit_with_repeated_supplies_fails(tmp_path):
     assert rules(found) == [(2, "DFFRAM")] and found[0].detail.startswith("VGND VPWR more than once")
 
 
+def test_port_repeated_in_the_verilog_module_fails(case):
+    case.edit(case.source, "module chelvo_block (A,\n    Y,", "module chelvo_block (A,\n    Y,\n    A,")
+    found = case.findings()
+    assert rules(found) == [(2, TOP)]
+    assert found[0].detail == f"A more than once in the port list of module {TOP} (source line 5)"
+
+
 # ======================================================================
 # Rule 3: M cards and model names
 # ======================================================================
@@ -397,25 +431,112 @@ def test_model_without_prefix_fails(case, where, model):
 # Rule 4: ignored and flattened cells
 # ======================================================================
 
-# The case's setup has 15 lines, so an added command starts on line 16
-@pytest.mark.parametrize("line, cell, number", [
-    (f'ignore class "-circuit2 {TAP}"', TAP, 16),
-    (f'ignore class "-circuit1 {FILL}"', FILL, 16),
-    (f"flatten class {INV}", INV, 16),
-    ("foreach cell $cells2 {\n    ignore class \"-circuit2 $cell\"\n}", "$cell", 17),
-    (f"if {{1}} {{\n    permute default\n}} else {{\n    flatten class \"-circuit1 {TAP}\"\n}}", TAP, 19),
-    ("source other_setup.tcl", TOP, 16),
-])
-def test_setup_that_drops_a_library_cell_fails(case, line, cell, number):
-    assert len(case.setup.read_text().splitlines()) == 15
-    case.setup.write_text(case.setup.read_text() + line + "\n")
-    found = case.findings()
-    assert rules(found) == [(4, cell)] and found[0].detail.endswith(f"setup.tcl line {number})")
+def add_to_setup(case, text):
+    """Add lines to the case's setup of 23 lines, so the first added one is line 24."""
+    assert len(case.setup.read_text().splitlines()) == 23
+    case.setup.write_text(case.setup.read_text() + text + "\n")
 
 
-def test_setup_ignoring_another_class_passes(case):
-    case.setup.write_text(case.setup.read_text() + 'ignore class "-circuit1 sky130_fd_pr__cap_mim_m3_1"\n')
+ACCEPTED = [
+    "property parallel none",
+    f"permute {{-circuit1 {NFET}}} 3 1",
+    f'permute "-circuit2 {HVT}" 1 3',
+    f"property {{-circuit1 {NFET}}} parallel {{l critical}} {{w add}}",
+    f"property {{-circuit2 {HVT}}} parallel {{w add}} {{l critical}}",
+    f"property {{-circuit1 {NFET}}} tolerance {{w 1e-4}} {{l 1e-4}}",
+    f"property {{-circuit2 {NFET}}} tolerance {{l 0}}",
+    f"property {{-circuit2 {HVT}}} delete ps ad",
+    f"property {{-circuit1  {HVT} }} parallel enable",
+]
+
+
+@pytest.mark.parametrize("line", ACCEPTED)
+def test_setup_command_of_the_list_passes(case, line):
+    add_to_setup(case, line)
     assert case.findings() == []
+
+
+def test_setup_comments_and_continuation_lines_pass(case):
+    add_to_setup(case, f"# Fingers\nproperty {{-circuit1 {NFET}}} \\\n    parallel enable ;# merged\n"
+                       f"permute {{-circuit2 {NFET}}} 1 3; permute {{-circuit1 {NFET}}} 1 3\n\n")
+    assert case.findings() == []
+
+
+REFUSED = [
+    # Other commands
+    (f'ignore class "-circuit2 {TAP}"', TAP, "'ignore class' in the setup"),
+    (f"ignore class {{-circuit1 {HVT}}}", TOP, "'ignore class' in the setup"),
+    (f"flatten class {INV}", INV, "'flatten class' in the setup"),
+    (f"equate classes {{-circuit1 {INV}}} {{-circuit2 {INV}}}", INV, "'equate classes' in the setup"),
+    (f"eval ignore class {INV}", INV, "'eval' in the setup"),
+    (f'lmap x {{1}} {{ignore class "-circuit2 {INV}"}}', INV, "'lmap' in the setup"),
+    ('foreach cell $cells2 {\n    ignore class "-circuit2 $cell"\n}', TOP,
+     "'foreach' with a command or variable substitution"),
+    (f'if {{1}} {{\n    permute default\n}} else {{\n    flatten class "-circuit1 {TAP}"\n}}', TAP,
+     "'if' in the setup"),
+    ("source other_setup.tcl", TOP, "'source' in the setup"),
+    ("readnet spice other.spice", TOP, "'readnet' in the setup"),
+    ("set tolerance 1e-4", TOP, "'set' in the setup"),
+    ("permute default", TOP, "'permute' in the setup"),
+    ("property default", TOP, "'property' in the setup"),
+    ("property parallel enable", TOP, "'property' in the setup"),
+    # Other classes and pins
+    (f"permute {{-circuit1 {INV}}} A Y", INV, "'permute' in the setup"),
+    (f"permute {{-circuit2 {NFET}}} 1 2", TOP, f"'permute' of -circuit2 {NFET} pins 1 2"),
+    (f"permute {{-circuit2 {NFET}}} 1 3 4", TOP, "pins 1 3 4, where only its drain and source"),
+    (f"property {{-circuit1 {SVT}}} parallel enable", TOP, "'property' in the setup"),
+    (f"property {{-circuit3 {NFET}}} parallel enable", TOP, "'property' in the setup"),
+    (f"property {NFET} parallel enable", TOP, "'property' in the setup"),
+    # Other properties
+    (f"property {{-circuit1 {NFET}}} parallel {{w add}}", TOP, "'property parallel w add' of"),
+    (f"property {{-circuit1 {NFET}}} parallel {{l add}} {{w add}}", TOP, "'property parallel l add w add' of"),
+    (f"property {{-circuit1 {NFET}}} parallel disable", TOP, "'property parallel disable' of"),
+    (f"property {{-circuit1 {NFET}}} series enable", TOP, "'property series enable' of"),
+    (f"property {{-circuit1 {NFET}}} delete w", TOP, "'property delete w' of"),
+    (f"property {{-circuit1 {NFET}}} delete ad ad", TOP, "'property delete ad ad' of"),
+    (f"property {{-circuit1 {NFET}}} delete", TOP, "'property delete' of"),
+    (f"property {{-circuit1 {NFET}}} tolerance {{w 1.1e-4}}", TOP, "'property tolerance w 1.1e-4' of"),
+    (f"property {{-circuit1 {NFET}}} tolerance {{l 1.1e-4}}", TOP, "'property tolerance l 1.1e-4' of"),
+    (f"property {{-circuit1 {NFET}}} tolerance {{w -1e-4}}", TOP, "'property tolerance w -1e-4' of"),
+    (f"property {{-circuit1 {NFET}}} tolerance {{w 1e-4}} {{w 1e-4}}", TOP, "tolerance w 1e-4 w 1e-4"),
+    (f"property {{-circuit1 {NFET}}} tolerance {{m 1e-4}}", TOP, "'property tolerance m 1e-4' of"),
+    (f"property {{-circuit1 {NFET}}} tolerance {{w small}}", TOP, "'property tolerance w small' of"),
+    (f"property {{-circuit1 {NFET}}} tolerance", TOP, "'property tolerance' of"),
+    # Substitutions
+    (f"property {{-circuit1 {NFET}}} parallel $mode", TOP, "'property' with a command or variable substitution"),
+    (f"property [list -circuit1 {NFET}] parallel enable", TOP, "'property' with a command or variable"),
+    ('property "-circuit1 $fet" parallel enable', TOP, "'property' with a command or variable"),
+    (f"property {{*}}{{-circuit1 {NFET}}} parallel enable", TOP, "'property' with a command or variable"),
+    (f"property -circuit1\\ {NFET} parallel enable", TOP, "'property' with a command or variable"),
+    (f"[string cat ign ore] class {INV}", INV, "'[string cat ign ore]' with a command or variable"),
+]
+
+
+@pytest.mark.parametrize("line, cell, words", REFUSED, ids=[line[:60] for line, _, _ in REFUSED])
+def test_setup_command_off_the_list_fails(case, line, cell, words):
+    add_to_setup(case, line)
+    found = case.findings()
+    assert rules(found) == [(4, cell)], found
+    assert words in found[0].detail and found[0].detail.endswith("setup.tcl line 24)")
+
+
+def test_setup_refusal_names_the_line_of_each_command(case):
+    add_to_setup(case, f"property parallel none\n\n# a comment\nproperty {{-circuit1 {NFET}}} \\\n"
+                       f"    parallel disable; eval ignore class {INV}\nproperty series none")
+    found = case.findings()
+    assert sorted(finding.detail.rsplit(" line ", 1)[-1] for finding in found) == ["27)", "28)", "29)"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (f"# a comment \\\nignore class {INV}", "line 24: comment continued onto the next line by a backslash"),
+    (f"property {{-circuit1 {NFET}}}x parallel enable", "line 24: extra characters after the close brace"),
+    (f'property "-circuit1 {NFET}"x parallel enable', "line 24: extra characters after the close quote"),
+    (f"property {{-circuit1 {NFET} parallel enable", "line 24: unbalanced '{'"),
+], ids=["continued comment", "after brace", "after quote", "open brace"])
+def test_setup_that_tcl_reads_otherwise_is_garbled(case, text, message):
+    add_to_setup(case, text)
+    with pytest.raises(lvs.LvsError, match=re.escape(message)):
+        case.inputs()
 
 
 @pytest.mark.parametrize("line, found", [
@@ -464,6 +585,12 @@ def test_netgen_black_box_of_a_missing_schematic_fails(case):
     run_netgen(case, [schematics])
     case.schematics = schematics
     found = [finding for finding in case.findings() if finding.rule == 4]
+    # With no schematic of inv_1 the source holds no FET class, so netgen
+    # also skips the setup lines of circuit 2
+    skipped = [finding for finding in found if finding.detail.startswith("netgen skipped setup line")]
+    assert sorted(int(finding.detail.split()[4].rstrip(":")) for finding in skipped) == [7, 9, 11, 13, 15, 17, 19, 21]
+    assert all(finding.cell == TOP for finding in skipped)
+    found = [finding for finding in found if finding not in skipped]
     assert rules(found) == [(4, INV)]
     assert f"netgen comparison output line 2: Circuit 2 cell {INV} is a black box" in found[0].detail
 
@@ -516,11 +643,25 @@ def test_tap_flatten_while_the_layout_netlist_holds_the_tap_fails(case):
 
 
 def test_tap_flatten_in_the_console_log_is_judged_alike(case):
+    # The comparison output must hold the one flatten line of the tap (rule 8)
     case.edit(case.comparison, TAP_FLATTEN + "\n", "")
     case.edit(case.log, "Final result:", TAP_FLATTEN + "\nFinal result:")
-    assert case.findings() == []
+    assert rules(case.findings()) == [(8, TAP)]
     case.edit(case.log, "(1)(2 instances)", "(1)(3 instances)")
-    assert rules(case.findings()) == [(4, TAP)]
+    assert rules(case.findings()) == [(4, TAP), (8, TAP)]
+
+
+def test_flatten_line_repeated_for_each_instance_is_one_finding(case):
+    # netgen printing the tap's flatten line once an instance: rule 4 names
+    # the line once with its count, and rule 8 counts the two lines
+    one = f"Flattening unmatched subcell {TAP} in circuit {TOP} (1)(1 instance)"
+    case.edit(case.comparison, TAP_FLATTEN + "\n", f"{one}\n{one}\n")
+    found = case.findings()
+    assert rules(found) == [(4, TAP), (8, TAP)]
+    assert found[0].detail == (f"netgen comparison output lines 54, 55 (2 times): {one} "
+                               f"(flattens 1 where the Verilog places 2)")
+    assert found[1].detail == ("2 flatten lines in netgen's comparison output (lines 54, 55), "
+                               "where one must drop its 2 instances")
 
 
 def add_decap(case):
@@ -560,7 +701,8 @@ def test_tap_with_devices_on_both_sides_fails(case):
     case.edit(case.schematics, f".subckt {TAP} VGND VPWR\n", f".subckt {TAP} VGND VPWR\nXM0 {TAP_DEVICE}\n")
     case.edit(case.comparison, TAP_FLATTEN + "\n", "")
     found = case.findings()
-    assert rules(found) == [(1, TAP)]
+    # netgen's report is the clean case's, which compared no tap, so rule 8 finds that too
+    assert rules(found) == [(1, TAP), (8, TOP), (8, TAP)]
     assert found[0].detail == ("declared empty in the library, but 1 elements in the schematic and 1 in the "
                                "layout netlist")
 
@@ -574,9 +716,10 @@ def test_pfet_variant_differs(case, side):
     path = case.layout if side == "layout" else case.schematics
     case.edit(path, HVT, SVT)
     found = case.findings()
-    assert rules(found) == [(5, INV)]
-    layout, source = (1, 0) if side == "layout" else (0, 1)
-    assert f"{SVT} {layout} in the layout, {source} in the source" in found[0].detail
+    assert rules(found) == [(5, INV), (8, INV)]
+    layout, source = ("1.2", "0") if side == "layout" else ("0", "1.2")
+    assert f"{SVT} l=0.15: w {layout} in the layout, {source} in the source" in found[0].detail
+    assert found[1].detail.endswith(f"where the audit merges the {side} netlist into {NFET} 1, {SVT} 1")
 
 
 @pytest.mark.parametrize("side", ["layout", "source"])
@@ -587,8 +730,9 @@ def test_extra_pfet_on_one_side_fails(case, side):
         case.edit(case.schematics, "XMP Y A VPWR VPB", f"XMQ Y A VPWR VPB {HVT} w=1.2 l=0.15\nXMP Y A VPWR VPB")
     found = case.findings()
     assert rules(found) == [(5, INV)]
-    counts = "2 in the layout, 1 in the source" if side == "layout" else "1 in the layout, 2 in the source"
-    assert f"{HVT} {counts}" in found[0].detail
+    widths = ("w 2.4 in the layout, 1.2 in the source" if side == "layout" else
+              "w 1.2 in the layout, 2.4 in the source")
+    assert found[0].detail == f"{HVT} l=0.15: {widths}"
 
 
 def test_device_in_the_layout_top_fails(case):
@@ -605,6 +749,80 @@ def test_netgen_pfet_variant_fails_two_rules(case):
     assert any("final result is 'Netlists do not match.'" in finding.detail for finding in found)
 
 
+FINGERS = (f"X1 Y A VPWR VPB {HVT} w=0.6 l=0.15\n"
+           f"X2 VPWR A Y VPB {HVT} w=0.6 l=0.15")
+
+
+@pytest.mark.parametrize("side, old, new", [
+    ("layout", f"X1 Y A VPWR VPB {HVT} ad=0.342 pd=2.97 as=0.342 ps=2.97 w=1.2 l=0.15", FINGERS),
+    ("source", f"XMP Y A VPWR VPB {HVT} w=1.2 l=0.15",
+     f"XMP1 Y A VPWR VPB {HVT} w=0.6 l=0.15\nXMP2 VPWR A Y VPB {HVT} w=0.6 l=0.15"),
+    ("source", f"XMP Y A VPWR VPB {HVT} w=1.2 l=0.15", f"XMP Y A VPWR VPB {HVT} w=0.6 l=0.15 m=2"),
+    ("source", f"XMP Y A VPWR VPB {HVT} w=1.2 l=0.15",
+     f"XMP1 Y A VPWR VPB {HVT} w=0.4 l=0.15\n+ m=2\nXMP2 VPWR A Y VPB {HVT} w=0.4 l=0.15"),
+    ("source", f"XMP Y A VPWR VPB {HVT} w=1.2 l=0.15", f"XMP VPWR A Y VPB {HVT} l=0.15 w=1.2"),
+], ids=["fingers in the layout", "parallel cards", "m=2", "m=2 and a card", "drain and source swapped"])
+def test_netgen_and_audit_merge_a_correct_split(case, side, old, new):
+    case.edit(case.layout if side == "layout" else case.schematics, old, new)
+    run_netgen(case)
+    assert case.findings() == []
+    report = case.inputs()
+    layout, source = lvs.rules.device_sizes(report)[INV]
+    assert layout.counts == source.counts == {NFET: 1, HVT: 1}
+    assert layout.widths[HVT, 150000] == source.widths[HVT, 150000] == 1200000
+
+
+@pytest.mark.parametrize("second, widths", [("w=0.605", "w 1.205 in the layout, 1.2"),
+                                            ("w=0.595", "w 1.195 in the layout, 1.2"),
+                                            ("w=0.601", "w 1.201 in the layout, 1.2")],
+                         ids=["one grid step wider", "one grid step narrower", "1 nm wider"])
+def test_fingers_just_off_the_width_fail(case, second, widths):
+    case.edit(case.layout, f"X1 Y A VPWR VPB {HVT} ad=0.342 pd=2.97 as=0.342 ps=2.97 w=1.2 l=0.15",
+              FINGERS.replace("w=0.6 l=0.15", f"{second} l=0.15", 1).replace(f"{second} l=0.15\nX2", "X", 0))
+    found = [finding for finding in case.findings() if finding.rule == 5]
+    assert rules(found) == [(5, INV)]
+    assert found[0].detail == f"{HVT} l=0.15: {widths} in the source"
+
+
+def test_fingers_of_another_length_do_not_add_up(case):
+    case.edit(case.layout, f"X1 Y A VPWR VPB {HVT} ad=0.342 pd=2.97 as=0.342 ps=2.97 w=1.2 l=0.15",
+              FINGERS.replace("w=0.6 l=0.15\nX2", "w=0.6 l=0.18\nX2"))
+    found = [finding for finding in case.findings() if finding.rule == 5]
+    assert found[0].detail == (f"{HVT} l=0.15: w 0.6 in the layout, 1.2 in the source; "
+                               f"{HVT} l=0.18: w 0.6 in the layout, 0 in the source")
+
+
+@pytest.mark.parametrize("parameters, problem", [
+    ("w=abc l=0.15", "no w, l and m that the audit can read"),
+    ("l=0.15", "no w, l and m that the audit can read"),
+    ("w=1.2", "no w, l and m that the audit can read"),
+    ("w=0 l=0.15", "no w, l and m that the audit can read"),
+    ("w=1.2u l=0.15", "no w, l and m that the audit can read"),
+    ("w=1e400 l=0.15", "no w, l and m that the audit can read"),
+    ("w=nan l=0.15", "no w, l and m that the audit can read"),
+    ("w=0.6 l=0.15 m=0", "no w, l and m that the audit can read"),
+    ("w=0.6 l=0.15 m=1.5", "no w, l and m that the audit can read"),
+    ("w=1.2 l=0.15 nf=2", "parameters nf that the audit does not read"),
+])
+def test_device_size_that_cannot_be_read_fails(case, parameters, problem):
+    case.edit(case.schematics, f"XMP Y A VPWR VPB {HVT} w=1.2 l=0.15", f"XMP Y A VPWR VPB {HVT} {parameters}")
+    found = [finding for finding in case.findings() if finding.rule == 5]
+    assert (5, INV) in rules(found)
+    assert any(finding.detail.endswith(f"line 7: {problem}") for finding in found), found
+
+
+@pytest.mark.parametrize("nets, count", [("Y A VPWR VPB", 1), ("VPWR A Y VPB", 1), ("Y Y VPWR VPB", 2),
+                                         ("Y A n2 VPB", 2), ("Y A VPWR VGND", 2)],
+                         ids=["parallel", "swapped", "other gate", "other drain", "other bulk"])
+def test_merging_needs_the_same_gate_bulk_and_pair(nets, count):
+    cell = lvs.Subcircuit(INV, [], [lvs.netlists.Element("X", "X1", ("Y", "A", "VPWR", "VPB"), HVT, 1,
+                                                          (("w", "0.6"), ("l", "0.15"))),
+                                    lvs.netlists.Element("X", "X2", tuple(nets.split()), HVT, 2,
+                                                          (("w", "0.6"), ("l", "0.15")))], "cell.spice", 1)
+    merged = lvs.rules.merge(cell, set())
+    assert merged.counts == {HVT: count} and merged.widths == {(HVT, 150000): 1200000}
+
+
 # ======================================================================
 # Rule 6: instances per master
 # ======================================================================
@@ -618,7 +836,9 @@ def test_extra_inverter_on_one_side_fails(case, side):
         case.edit(case.source, "endmodule", " chelvo_sc__inv_1 third (.A(Y), .VGND(VGND), .VNB(VGND), "
                                             ".VPB(VPWR), .VPWR(VPWR), .Y());\nendmodule")
     found = case.findings()
-    assert rules(found) == [(6, INV)]
+    # netgen's report is the clean case's, so with a third inverter in the
+    # source its top holds fewer than the source places (rule 8)
+    assert rules(found) == ([(6, INV)] if side == "layout" else [(6, INV), (8, TOP)])
     counts = "2 in the source, 3 in the layout" if side == "layout" else "3 in the source, 2 in the layout"
     assert found[0].detail == f"{counts} (netlist)"
 
@@ -678,7 +898,9 @@ def test_json_nets_differ(case, nets):
 def test_json_devices_differ(case, counts):
     case.edit_json(lambda cells: cells[TOP].update(devices=[[[INV, counts[0]]], [[INV, counts[1]]]]))
     found = case.findings()
-    assert rules(found) == [(7, TOP)] and f"{INV} {counts[0]} against {counts[1]}" in found[0].detail
+    assert rules(found) == [(7, TOP), (8, TOP)] and f"{INV} {counts[0]} against {counts[1]}" in found[0].detail
+    side = "source" if counts[0] == 2 else "layout"
+    assert found[1].detail.startswith(f"netgen compared 1 instances in the {side} top")
 
 
 @pytest.mark.parametrize("key, value", [
@@ -716,14 +938,28 @@ def test_log_verdict_with_symmetries_passes(case):
 
 def test_setup_error_in_log_fails(case):
     case.edit(case.log, "Comparison output logged", "Error setup.tcl:10 (ignoring), \nComparison output logged")
+    found = case.findings()
+    assert rules(found) == [(4, TOP)] and found[0].detail.startswith("netgen skipped setup line 10")
+
+
+def test_other_error_in_log_fails(case):
+    case.edit(case.log, "Comparison output logged", "Error: no such cell\nComparison output logged")
     assert rules(case.findings()) == [(7, TOP)]
+
+
+def test_setup_errors_without_a_line_fail(case):
+    case.edit(case.log, "Comparison output logged",
+              "Warning:  There were errors reading the setup file\nComparison output logged")
+    found = case.findings()
+    assert rules(found) == [(4, TOP)] and "names no line" in found[0].detail
 
 
 def test_netgen_property_error_fails(case):
     case.edit(case.layout, "w=1.2", "w=1.0")
     run_netgen(case)
     found = case.findings()
-    assert rules(found) == [(7, INV)] and "property errors" in found[0].detail
+    assert rules(found) == [(5, INV), (7, INV)] and "property errors" in found[1].detail
+    assert found[0].detail == f"{HVT} l=0.15: w 1 in the layout, 1.2 in the source"
 
 
 def test_netgen_without_tap_schematic_fails(case):
@@ -745,6 +981,153 @@ def test_netgen_drops_empty_taps_silently(case):
     assert lvs.read_log(case.log).verdict == "Circuits match uniquely."
     assert rules(case.findings()) == [(6, TAP)]
 
+
+# ======================================================================
+# Rule 8: what netgen compared
+# ======================================================================
+
+@pytest.mark.parametrize("counts", [(1, 2), (2, 1), (3, 2), (2, 3), (1, 1), (3, 3)],
+                         ids=["layout fewer", "source fewer", "layout more", "source more", "both fewer",
+                              "both more"])
+def test_top_count_other_than_the_source_places_fails(case, counts):
+    case.edit_json(lambda cells: cells[TOP].update(devices=[[[INV, counts[0]]], [[INV, counts[1]]]]))
+    found = [finding for finding in case.findings() if finding.rule == 8]
+    sides = [side for side, count in zip(("layout", "source"), counts) if count != 2]
+    assert {finding.cell for finding in found} == {TOP} and len(found) == len(sides)
+    for finding, side, count in zip(found, sides, [count for count in counts if count != 2]):
+        assert finding.detail == (f"netgen compared {count} instances in the {side} top ({INV} {count}), where "
+                                  f"the source places 2 of cells with devices ({INV} 2)")
+
+
+@pytest.mark.parametrize("cell", [TOP, INV])
+def test_pair_without_devices_fails(case, cell):
+    case.edit_json(lambda cells: cells[cell].update(devices=[]))
+    found = [finding for finding in case.findings() if finding.rule == 8]
+    what = "the top" if cell == TOP else "its compared pair"
+    assert [(finding.cell, finding.detail) for finding in found] == [(cell, f"netgen lists no devices of {what} "
+                                                                            f"(JSON devices)")]
+
+
+def test_cell_with_devices_without_a_compared_pair_fails(case):
+    entries = [entry for entry in json.loads(case.json.read_text()) if entry.get("name") != [INV, INV]]
+    case.json.write_text(json.dumps(entries))
+    found = case.findings()
+    assert rules(found) == [(8, INV)]
+    assert found[0].detail == "no compared pair in netgen's report, so its devices were not compared"
+
+
+@pytest.mark.parametrize("side", [0, 1], ids=["layout", "source"])
+@pytest.mark.parametrize("count", [0, 2], ids=["fewer", "more"])
+def test_pair_count_other_than_the_merged_devices_fails(case, side, count):
+    def change(cells):
+        sides = cells[INV]["devices"]
+        sides[side] = [[model, count if model == HVT else number] for model, number in sides[side]]
+    case.edit_json(change)
+    found = [finding for finding in case.findings() if finding.rule == 8]
+    label = ("layout", "source")[side]
+    listed = f"{NFET} 1, {HVT} {count}"
+    assert [(finding.cell, finding.detail) for finding in found] == [
+        (INV, f"netgen counts {listed} in the {label}, where the audit merges the {label} netlist into "
+              f"{NFET} 1, {HVT} 1")]
+
+
+FILL_FLATTEN = f"Flattening unmatched subcell {FILL} in circuit {TOP} (1)(1 instance)"
+
+
+@pytest.mark.parametrize("cell, line", [(TAP, TAP_FLATTEN), (FILL, FILL_FLATTEN)], ids=["tap", "fill"])
+def test_device_less_cell_without_its_flatten_line_fails(case, cell, line):
+    case.edit(case.comparison, line + "\n", "")
+    found = case.findings()
+    assert rules(found) == [(8, cell)]
+    count = 2 if cell == TAP else 1
+    assert found[0].detail == (f"0 flatten lines in netgen's comparison output, where one must drop its {count} "
+                               f"instances")
+
+
+def test_device_less_cell_with_two_flatten_lines_fails(case):
+    case.edit(case.comparison, TAP_FLATTEN + "\n", TAP_FLATTEN + "\n" + TAP_FLATTEN + "\n")
+    found = case.findings()
+    assert rules(found) == [(8, TAP)] and found[0].detail.startswith("2 flatten lines")
+
+
+# ----------------------------------------------------------------------
+# Miswires that netgen is set up not to see (design review DR-25, DR-28)
+# ----------------------------------------------------------------------
+
+DECAP_DEVICES = (f"XMN VGND VPWR VGND VNB {NFET} w=0.64 l=1.09\n"
+                 f"XMP VPWR VGND VPWR VPB {HVT} w=1.27 l=1.03\n")
+
+
+def add_working_decap(case):
+    """A decap_4 with its two devices on both sides, so that the top keeps a cell when inv_1 is ignored."""
+    add_decap(case)
+    case.edit(case.schematics, f".subckt {DECAP} VGND VNB VPB VPWR\n.ends",
+              f".subckt {DECAP} VGND VNB VPB VPWR\n{DECAP_DEVICES}.ends")
+    (case.alone / f"{DECAP}.spice").unlink()
+    case.edit(case.layout, ".subckt chelvo_block", f".subckt {DECAP} VGND VNB VPB VPWR\n"
+                                                   f"{DECAP_DEVICES.replace('XM', 'X')}.ends\n\n.subckt chelvo_block")
+    case.edit(case.layout, "Xchelvo_sc__inv_1_1", f"Xdecap_0 VGND VGND VPWR VPWR {DECAP}\nXchelvo_sc__inv_1_1")
+
+
+def test_netgen_with_an_inverter_ignored_through_eval_hides_a_miswire(case):
+    add_working_decap(case)
+    run_netgen(case)
+    assert case.findings() == []
+    case.edit(case.source, "chelvo_sc__inv_1 second (.A(n1),", "chelvo_sc__inv_1 second (.A(A),")
+    add_to_setup(case, f"eval ignore class {INV}")
+    run_netgen(case)
+    assert lvs.read_log(case.log).verdict == "Circuits match uniquely."
+    found = case.findings()
+    assert {(4, INV), (8, TOP), (8, INV)} <= set(rules(found))
+    assert "no compared pair in netgen's report" in " ".join(finding.detail for finding in found)
+
+
+def test_netgen_with_the_pfet_class_ignored_hides_a_miswired_pull_up(case):
+    case.edit(case.schematics, f"XMP Y A VPWR VPB {HVT}", f"XMP Y VGND VPWR VPB {HVT}")
+    add_to_setup(case, f"ignore class {{-circuit1 {HVT}}}\nignore class {{-circuit2 {HVT}}}")
+    run_netgen(case)
+    assert lvs.read_log(case.log).verdict == "Circuits match uniquely."
+    found = case.findings()
+    assert rules(found) == [(4, TOP), (8, INV)]
+    assert [finding.detail for finding in found if finding.rule == 8] == [
+        f"netgen counts {NFET} 1 in the {side}, where the audit merges the {side} netlist into {NFET} 1, {HVT} 1"
+        for side in ("layout", "source")]
+
+
+
+A21OI = "chelvo_sc__a21oi_1"
+A21OI_PINS = "(.A1({}), .A2(n1), .B1({}), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y({}));\n"
+
+
+def add_two_a21oi(case):
+    """Two a21oi_1 in the case: both netlists, the schematic and the GDS."""
+    case.layout.write_text(case.layout.read_text() + (CASES / "lvs_a21oi_1_layout.spice").read_text())
+    case.edit(case.layout, "Xchelvo_sc__inv_1_1", f"Xgate_0 A n1 Y VGND VGND VPWR VPWR p1 {A21OI}\n"
+                                                  f"Xgate_1 Y n1 A VGND VGND VPWR VPWR p2 {A21OI}\n"
+                                                  f"Xchelvo_sc__inv_1_1")
+    case.edit(case.source, "endmodule", f" {A21OI} gate_0 {A21OI_PINS.format('A', 'Y', 'p1')}"
+                                        f" {A21OI} gate_1 {A21OI_PINS.format('Y', 'A', 'p2')}endmodule")
+    case.edit(case.source, " wire n1;", " wire n1;\n wire p1;\n wire p2;")
+    case.schematics.write_text(case.schematics.read_text() + (ROOT / "schematics" / f"{A21OI}.spice").read_text())
+    write_gds(case.gds, PLACED | {A21OI: 2})
+
+
+def test_netgen_with_a_cells_inputs_permuted_through_eval_hides_a_swap(case):
+    add_two_a21oi(case)
+    run_netgen(case)
+    assert case.findings() == []
+
+    # gate_1's A1 and B1 swapped in the source, and the two permuted in the setup
+    case.edit(case.source, f"gate_1 {A21OI_PINS.format('Y', 'A', 'p2')}", f"gate_1 {A21OI_PINS.format('A', 'Y', 'p2')}")
+    run_netgen(case)
+    assert lvs.read_log(case.log).verdict != "Circuits match uniquely."
+    add_to_setup(case, f"eval {{permute {{-circuit1 {A21OI}}} A1 B1}}\neval {{permute {{-circuit2 {A21OI}}} A1 B1}}")
+    run_netgen(case)
+    assert lvs.read_log(case.log).verdict == "Circuits match uniquely."
+    found = case.findings()
+    assert rules(found) == [(4, A21OI)]
+    assert [finding.detail.split(" (")[0] for finding in found] == ["'eval' in the setup, which is not on the "
+                                                                   "audit's list of literal commands"] * 2
 
 # ======================================================================
 # Missing and garbled inputs
@@ -841,13 +1224,14 @@ def test_command_with_findings_lists_each_and_writes_the_report(case):
     result = command(*case.arguments())
     assert result.returncode == 1
     lines = result.stdout.splitlines()
-    assert lines[0] == f"{INV}: device models differ: {SVT} 1 in the layout, 0 in the source; {HVT} 0 in the " \
-                       f"layout, 1 in the source"
+    assert lines[0] == f"{INV}: device models differ: {SVT} l=0.15: w 1.2 in the layout, 0 in the source; " \
+                       f"{HVT} l=0.15: w 0 in the layout, 1.2 in the source"
     assert lines[1] == f"{TAP}: instance counts differ: 2 in the source, 1 in the layout (GDS hierarchy)"
-    assert "FAIL, 2 findings" in lines[2]
+    assert lines[2].startswith(f"{INV}: netgen compared other than the netlists hold: netgen counts")
+    assert "FAIL, 3 findings" in lines[3]
     text = (case.folder / "audit.txt").read_text()
-    assert f"  {lines[0]}" in text and f"  {lines[1]}" in text
-    assert text.splitlines()[-1] == "Result: FAIL, 2 findings"
+    assert f"  {lines[0]}" in text and f"  {lines[1]}" in text and f"  {lines[2]}" in text
+    assert text.splitlines()[-1] == "Result: FAIL, 3 findings"
 
 
 def test_command_with_a_missing_input_leaves_no_report(case):

@@ -76,6 +76,13 @@ def test_setup_ignores_and_flattens_no_cell():
         assert "ignore" not in words and "flatten" not in words, line
 
 
+def test_setup_is_literal_for_the_audit():
+    commands = lvs.read_setup(SETUP)
+    assert [(command.lines[0], lvs.rules.refusal(command)) for command in commands
+            if lvs.rules.refusal(command)] == []
+    assert len(commands) == 19
+
+
 def test_setup_describes_both_device_classes():
     text = SETUP.read_text()
     for fet in FETS:
@@ -213,14 +220,19 @@ def test_fingers_of_other_length_do_not_add_up(tmp_path):
     assert verdict(log) == "Circuits match uniquely. Property errors in chelvo_sc__probe_inv."
 
 
-def test_wrong_device_variant_is_a_mismatch_without_setup_errors(tmp_path):
+def test_wrong_device_variant_is_a_mismatch_and_skips_its_setup_lines(tmp_path):
+    # The setup is literal, so its lines of a class that one side lacks
+    # are skipped with an error, which the audit reports
     layout = changed(tmp_path, "lvs_flow_layout.spice", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8",
                      count=3)
     status, log, _ = run_netgen(tmp_path, layout=layout)
     assert status == 0, log
     assert verdict(log) == ("Subcell(s) failed matching. Failed to match chelvo_sc__probe_inv(0), "
                             "chelvo_sc__probe_inv(1), chelvo_sc__probe_decap(0), chelvo_sc__probe_decap(1).")
-    assert "errors reading the setup file" not in log
+    skipped = re.findall(r"^Error \S+chelvo_setup.tcl:(\d+) \(ignoring\)", log, re.M)
+    lines = SETUP.read_text().splitlines()
+    assert skipped and all("-circuit1 sky130_fd_pr__pfet_01v8_hvt" in lines[int(number) - 1] for number in skipped)
+    assert "errors reading the setup file" in log
 
 
 @pytest.mark.parametrize("name, message", [("LVS_SCHEMATICS", "LVS_SCHEMATICS names no schematic"),
@@ -674,11 +686,17 @@ def test_make_needs_a_routed_block(tree):
     assert calls == []
 
 
-def test_make_stops_when_netgen_skips_part_of_the_setup(tree):
+def test_make_stops_after_the_audit_when_netgen_skips_part_of_the_setup(tree):
     tree.touch("netgen/chelvo_setup.tcl")
     status, log, calls = tree.make(FAKE_SETUP_ERROR="invalid command name")
     assert status != 0
     assert "lvs-block: netgen skipped part of the setup" in log
     assert "Error netgen/chelvo_setup.tcl:12 (ignoring), invalid command name" in log
-    assert calls == [ALL_SCHEMATICS]
-    assert not (tree.path / "build/lvs/chelvo_block.out").exists()
+    assert calls == [ALL_SCHEMATICS, "audit"]
+
+    # netgen is not run again, and make stops again
+    tree.age()
+    status, log, calls = tree.make()
+    assert status != 0
+    assert "lvs-block: netgen skipped part of the setup" in log
+    assert calls == ["audit"]

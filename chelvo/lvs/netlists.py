@@ -18,6 +18,7 @@ class Element:
     nets: tuple
     model: str
     line: int
+    parameters: tuple = ()  # (name, value) pairs as written
 
 
 @dataclasses.dataclass
@@ -82,7 +83,9 @@ def read_spice(path, what="netlist"):
                 nodes = words[1:first]
                 if len(nodes) < 2 or any("=" not in word for word in words[first:]):
                     raise ValueError(f"line {number}: cannot read element {words[0]}")
-                current.elements.append(Element(card[0].upper(), words[0], tuple(nodes[:-1]), nodes[-1], number))
+                parameters = tuple(tuple(word.split("=", 1)) for word in words[first:])
+                current.elements.append(Element(card[0].upper(), words[0], tuple(nodes[:-1]), nodes[-1], number,
+                                                parameters))
             else:
                 raise ValueError(f"line {number}: cannot read '{' '.join(words)[:60]}'")
         if current is not None:
@@ -113,6 +116,7 @@ class Instance:
     name: str
     pins: tuple             # pin names of named connections
     line: int
+    unconnected: tuple = () # pins named with nothing in their brackets
 
 
 @dataclasses.dataclass
@@ -120,6 +124,7 @@ class Module:
     name: str
     ports: list             # one name a bit, a[0] for bit 0 of bus a
     instances: list
+    line: int = 0
 
 
 VERILOG = re.compile(r"""
@@ -197,6 +202,7 @@ def read_verilog(path):
 
 
 def verilog_module(tokens):
+    first = tokens.line()
     tokens.take("module")
     name = tokens.take()
     header = []
@@ -243,12 +249,14 @@ def verilog_module(tokens):
                 tokens.take(")")
             instance = tokens.take()
             tokens.take("(")
-            pins = []
+            pins, unconnected = [], []
             while tokens.peek() != ")":
                 if tokens.peek() == ".":
                     tokens.take(".")
                     pins.append(tokens.take())
                     tokens.take("(")
+                    if tokens.peek() == ")":
+                        unconnected.append(pins[-1])
                     tokens.skip_until(")")
                     tokens.take(")")
                 else:
@@ -257,7 +265,7 @@ def verilog_module(tokens):
                     tokens.take(",")
             tokens.take(")")
             tokens.take(";")
-            instances.append(Instance(word, instance, tuple(pins), line))
+            instances.append(Instance(word, instance, tuple(pins), line, tuple(unconnected)))
         else:
             raise ValueError(f"line {line}: cannot read a statement starting with '{word}'")
     tokens.take("endmodule")
@@ -267,5 +275,5 @@ def verilog_module(tokens):
         if port not in widths:
             raise ValueError(f"port {port} of {name} has no direction")
         ports += [port if bit is None else f"{port}[{bit}]" for bit in widths[port]]
-    return Module(name, ports, instances)
+    return Module(name, ports, instances, first)
 

@@ -4,7 +4,8 @@
 
 import collections
 
-from chelvo.lvs.rules import accepted_flattens, device_totals, instance_counts, masters, model_counts
+from chelvo.lvs.rules import (accepted_flattens, compared_pairs, device_sizes, device_totals, instance_counts,
+                              masters, microns)
 
 COMMAND = "python3 -m chelvo.lvs audit"
 
@@ -29,13 +30,29 @@ def report(inputs, findings):
     lines.append(f"  {'Total':<28}{sum(row[0] for row in rows.values()):>8}"
                  f"{sum(row[1] for row in rows.values()):>8}")
 
-    lines += ["", "3. Device models per cell", "",
-              f"  {'Cell':<28}{'Model':<32}{'Layout':>8}{'Source':>8}"]
-    for name, (layout, source) in model_counts(inputs).items():
-        for model in sorted(set(layout) | set(source)):
-            lines.append(f"  {name:<28}{model:<32}{layout[model]:>8}{source[model]:>8}")
+    sizes = device_sizes(inputs)
+    lines += ["", "3. Merged devices per cell (w and l in um)", "",
+              f"  {'Cell':<22}{'Model':<30}{'l':>6}{'w layout':>10}{'w source':>10}"]
+    for name, (layout, source) in sizes.items():
+        for model, length in sorted(set(layout.widths) | set(source.widths)):
+            lines.append(f"  {name:<22}{model:<30}{microns(length):>6}{microns(layout.widths[model, length]):>10}"
+                         f"{microns(source.widths[model, length]):>10}")
 
-    lines += ["", "4. Cells without devices, extracted alone", "",
+    pairs = compared_pairs(inputs)
+    lines += ["", "4. Devices in netgen's compared pairs and in the audit's merging", "",
+              f"  {'Cell':<22}{'Model':<30}{'netgen':>8}{'audit':>8}{'netgen':>8}{'audit':>8}",
+              f"  {'':<52}{'layout':>16}{'source':>16}"]
+    for name, (layout, source) in sizes.items():
+        if name == inputs.top:
+            continue
+        entry = pairs.get(name, {"devices": []})
+        netgen = [device_totals(side) for side in entry["devices"]] if len(entry["devices"]) == 2 else [{}, {}]
+        models = sorted(set(layout.counts) | set(source.counts) | set(netgen[0]) | set(netgen[1]))
+        for model in models:
+            lines.append(f"  {name:<22}{model:<30}{netgen[0].get(model, 0):>8}{layout.counts[model]:>8}"
+                         f"{netgen[1].get(model, 0):>8}{source.counts[model]:>8}")
+
+    lines += ["", "5. Cells without devices, extracted alone", "",
               f"  {'Cell':<28}{'Alone ports':<28}Schematic ports"]
     for name in sorted(masters(inputs)):
         schematic = inputs.schematics.get(name)
@@ -45,14 +62,14 @@ def report(inputs, findings):
         ports = " ".join(alone.ports) if alone else "(none)"
         lines.append(f"  {name:<28}{ports:<28}{' '.join(schematic.ports)}")
 
-    lines += ["", "5. Setup commands", "", f"  {'Command':<28}{'Count':>8}"]
+    lines += ["", "6. Setup commands", "", f"  {'Command':<28}{'Count':>8}"]
     for kind, count in sorted(collections.Counter(command.kind for command in inputs.setup).items()):
         lines.append(f"  {kind:<28}{count:>8}")
 
-    top = next(entry for entry in inputs.netgen if entry.get("name") == [inputs.top, inputs.top])
+    top = pairs[inputs.top]
     devices = [sum(device_totals(side).values()) for side in top["devices"]]
     nets = top["nets"] if len(top["nets"]) == 2 else ["-", "-"]
-    lines += ["", "6. netgen", "",
+    lines += ["", "7. netgen", "",
               f"  Final result: {inputs.log.verdict}",
               f"  {'Top ' + inputs.top:<28}{'Layout':>8}{'Source':>8}",
               f"  {'Devices':<28}{devices[0] if devices else '-':>8}{devices[1] if devices else '-':>8}",
@@ -60,7 +77,7 @@ def report(inputs, findings):
               "  Accepted flattens of cells declared empty:"]
     lines += [f"    {line}" for line in accepted_flattens(inputs)] or ["    none"]
 
-    lines += ["", "7. Findings", ""]
+    lines += ["", "8. Findings", ""]
     lines += [f"  {finding}" for finding in findings] or ["  none"]
     lines += ["", f"Result: {'FAIL' if findings else 'PASS'}, {counted(findings)}"]
     return "\n".join(lines) + "\n"

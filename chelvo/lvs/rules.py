@@ -14,10 +14,11 @@ RULES = {
     1: "subcircuit sides differ",
     2: "repeated port name",
     3: "M card or short model name",
-    4: "library cell ignored or flattened",
+    4: "setup refused, or a library cell ignored or flattened",
     5: "device models differ",
     6: "instance counts differ",
     7: "netgen reports a mismatch",
+    8: "netgen compared other than the netlists hold",
 }
 
 # netgen's final results that count as a match
@@ -92,19 +93,20 @@ def check_sides(inputs):
         if where == "alone extraction" and name in inputs.layout:
             found += compare_ports(name, schematic, inputs.layout[name], "layout netlist")
 
-        # Verilog pins that the schematic lacks
+        # Verilog pins that the schematic lacks, and schematic ports that an instance leaves out
         extra = sorted({pin for instance in inputs.source.instances if instance.master == name
                         for pin in instance.pins} - set(schematic.ports))
         if extra:
             found.append(Finding(1, name, f"instances in the source connect {' '.join(extra)}, "
                                           f"which the schematic lacks"))
+        found += missing_pins(inputs, name, schematic)
 
-    # Top ports
+    # Top ports, a port repeated in the Verilog being rule 2's
     layout_top = inputs.layout[inputs.top]
-    if len(layout_top.ports) != len(inputs.source.ports) or set(layout_top.ports) != set(inputs.source.ports):
+    if len(layout_top.ports) != len(set(inputs.source.ports)) or set(layout_top.ports) != set(inputs.source.ports):
         only_source = sorted(set(inputs.source.ports) - set(layout_top.ports))
         only_layout = sorted(set(layout_top.ports) - set(inputs.source.ports))
-        found.append(Finding(1, inputs.top, f"{len(inputs.source.ports)} ports in the source against "
+        found.append(Finding(1, inputs.top, f"{len(set(inputs.source.ports))} ports in the source against "
                                             f"{len(layout_top.ports)} in the layout netlist "
                                             f"(source only: {' '.join(only_source) or 'none'}; "
                                             f"layout only: {' '.join(only_layout) or 'none'})"))
@@ -116,6 +118,28 @@ def check_sides(inputs):
             found.append(Finding(1, name, "netgen made a placeholder for it from the Verilog and "
                                           "read no schematic in its place (log)"))
     return found + check_contents(inputs.log)
+
+
+def missing_pins(inputs, name, schematic):
+    """Instances without a pin of the schematic, or with a supply pin that is named and left open."""
+    supplies = {"VGND", "VNB", "VPB", "VPWR"}
+    gaps = collections.defaultdict(list)
+    for instance in inputs.source.instances:
+        if instance.master != name:
+            continue
+        absent = [port for port in schematic.ports if port not in instance.pins]
+        open_supply = [pin for pin in instance.unconnected if pin in supplies]
+        for pin in absent:
+            gaps[(pin, "no")].append(instance)
+        for pin in open_supply:
+            gaps[(pin, "an unconnected")].append(instance)
+    found = []
+    for (pin, how), instances in sorted(gaps.items()):
+        lines = ", ".join(f"{instance.name} (line {instance.line})" for instance in instances[:5])
+        more = f" and {len(instances) - 5} more" if len(instances) > 5 else ""
+        found.append(Finding(1, name, f"missing pin: {len(instances)} instance{'s' if len(instances) > 1 else ''} "
+                                      f"in the source with {how} pin {pin}: {lines}{more}"))
+    return found
 
 
 def placeholders(log, pattern):
@@ -155,6 +179,10 @@ def every_subcircuit(inputs):
 
 def check_repeats(inputs):
     found = []
+    repeated = sorted(name for name, count in collections.Counter(inputs.source.ports).items() if count > 1)
+    if repeated:
+        found.append(Finding(2, inputs.top, f"{' '.join(repeated)} more than once in the port list of module "
+                                            f"{inputs.top} (source line {inputs.source.line})"))
     for subcircuit in every_subcircuit(inputs):
         repeated = sorted(name for name, count in collections.Counter(subcircuit.ports).items() if count > 1)
         if repeated:
@@ -177,24 +205,88 @@ def check_cards(inputs):
 
 
 # ======================================================================
-# Rule 4: ignored and flattened cells
+# Rule 4: the setup, and ignored and flattened cells
 # ======================================================================
+
+# Literal commands that the setup may hold, as netgen reads it
+FETS       = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
+CIRCUITS   = ("-circuit1", "-circuit2")
+JUNCTIONS  = {"ad", "as", "pd", "ps"}
+MERGING    = {"l critical", "w add"}
+TOLERANCE  = 1e-4           # greatest relative tolerance on w and l
+SKIPPED    = re.compile(r"Error (\S+):(\d+) \(ignoring\),\s*(.*)$")
+SETUP_ERRORS = "There were errors reading the setup file"
+
+
+def fet_class(word):
+    parts = word.split()
+    return len(parts) == 2 and parts[0] in CIRCUITS and parts[1] in FETS
+
+
+def tolerances(words):
+    """True for tolerances of w and l, each named once, none above TOLERANCE."""
+    keys = []
+    for word in words:
+        parts = word.split()
+        if len(parts) != 2 or parts[0] not in ("w", "l"):
+            return False
+        try:
+            value = float(parts[1])
+        except ValueError:
+            return False
+        if not 0 <= value <= TOLERANCE:
+            return False
+        keys.append(parts[0])
+    return bool(keys) and len(keys) == len(set(keys))
+
+
+def refusal(command):
+    """Why the audit does not accept a command of the setup, or None."""
+    words, kind = command.words, command.kind
+    if not all(command.literal):
+        return f"'{kind}' with a command or variable substitution, which the audit does not follow"
+    if words == ("property", "parallel", "none"):
+        return None
+    if words[0] not in ("permute", "property") or len(words) < 3 or not fet_class(words[1]):
+        return f"'{kind}' in the setup, which is not on the audit's list of literal commands"
+    device, rest = " ".join(words[1].split()), words[2:]
+    if words[0] == "permute":
+        if sorted(rest) == ["1", "3"]:
+            return None
+        return (f"'permute' of {device} pins {' '.join(rest)}, where only its drain and source (1 3) "
+                f"may be permuted")
+    merging = {" ".join(word.split()) for word in rest[1:]}
+    accepted = (rest == ("parallel", "enable")
+                or (rest[0] == "parallel" and len(rest) == 3 and merging == MERGING)
+                or (rest[0] == "tolerance" and tolerances(rest[1:]))
+                or (rest[0] == "delete" and len(rest) > 1 and set(rest[1:]) <= JUNCTIONS
+                    and len(set(rest[1:])) == len(rest) - 1))
+    if accepted:
+        return None
+    return (f"'property {' '.join(rest)}' of {device} in the setup, which is not on the audit's list "
+            f"(parallel enable; parallel {{l critical}} {{w add}}; tolerance of w and l up to {TOLERANCE:g}; "
+            f"delete of ad as pd ps)")
+
 
 def check_setup(inputs, path):
     found = []
     for command in inputs.setup:
-        where = f"{path} line {command.lines[0]}"
-        if command.words[0] == "source":
-            found.append(Finding(4, inputs.top, f"the setup sources {command.words[-1]}, which the audit "
-                                                f"does not read ({where})"))
-        if command.words[0] not in ("ignore", "flatten") or len(command.words) < 2:
+        problem = refusal(command)
+        if problem is None:
             continue
-        target = command.words[-1].split()[-1] if command.words[-1].split() else ""
-        if "$" in target or "[" in target:
-            found.append(Finding(4, target, f"'{command.kind}' of a class named through a substitution, "
-                                            f"which may be any library cell ({where})"))
-        elif inputs.is_library(target):
-            found.append(Finding(4, target, f"'{command.kind}' in the setup ({where})"))
+        named = [name for word in command.words[1:] for name in re.findall(r"[\w$]+", word)
+                 if inputs.is_library(name)]
+        found.append(Finding(4, named[0] if named else inputs.top, f"{problem} ({path} line {command.lines[0]})"))
+
+    # Lines of the setup that netgen could not run
+    skipped = False
+    for number, line in enumerate(inputs.log.lines, 1):
+        if match := SKIPPED.match(line.strip()):
+            skipped = True
+            found.append(Finding(4, inputs.top, f"netgen skipped setup line {match[2]}: {match[3]} "
+                                                f"(netgen log line {number})"))
+    if not skipped and any(SETUP_ERRORS in line for line in inputs.log.lines):
+        found.append(Finding(4, inputs.top, f"netgen says '{SETUP_ERRORS}' and names no line"))
     return found
 
 
@@ -220,12 +312,15 @@ def unmatched_flatten(inputs, match):
 
 
 def check_log_actions(inputs):
-    found = []
+    """Lines of either log that drop a library cell. A line that netgen
+    repeats, once for every instance say, is one finding with its count."""
+    repeats = collections.defaultdict(list)
     for what, log in (("netgen log", inputs.log), ("netgen comparison output", inputs.comparison)):
         for number, line in enumerate(log.lines, 1):
             line = line.strip()
             lowered = line.lower()
-            if not any(word in lowered for word in ("flatten", "ignor", "black box")) or NOFLATTEN.match(line):
+            if not any(word in lowered for word in ("flatten", "ignor", "black box")) or NOFLATTEN.match(line) \
+                    or SKIPPED.match(line):
                 continue
             reasons = []
             if match := UNMATCHED.match(line):
@@ -235,7 +330,13 @@ def check_log_actions(inputs):
             for word in sorted(set(re.split(r"[\s'\"(),:;]+", line))):
                 if word and inputs.is_library(word):
                     because = f" ({', '.join(reasons)})" if reasons else ""
-                    found.append(Finding(4, word, f"{what} line {number}: {line}{because}"))
+                    repeats[(word, what, f"{line}{because}")].append(number)
+    found = []
+    for (word, what, text), numbers in repeats.items():
+        where = (f"{what} line {numbers[0]}" if len(numbers) == 1 else
+                 f"{what} lines {', '.join(map(str, numbers[:5]))}{', ...' if len(numbers) > 5 else ''} "
+                 f"({len(numbers)} times)")
+        found.append(Finding(4, word, f"{where}: {text}"))
     return found
 
 
@@ -245,31 +346,85 @@ def accepted_flattens(inputs):
 
 
 # ======================================================================
-# Rule 5: device models per cell
+# Rule 5: merged devices per cell
 # ======================================================================
 
-def model_counts(inputs):
-    """Device models counted in each cell, layout and source, for every master and the top."""
-    cells, counts = inputs.cells, {}
+# Sizes compare as whole picometres, so summed fingers equal one device
+PICO = 10 ** 6
+SIZES = ("w", "l", "m")
+JUNCTION_SIZES = ("ad", "as", "pd", "ps")
+
+
+@dataclasses.dataclass
+class Merged:
+    widths: collections.Counter     # (model, length in pm): total width in pm
+    counts: collections.Counter     # model: devices once parallel ones are merged
+    problems: list                  # devices whose size cannot be read
+
+
+def picometres(text):
+    value = round(float(text) * PICO)
+    if value <= 0:
+        raise ValueError(text)
+    return value
+
+
+def merge(subcircuit, cells):
+    """The devices of a subcircuit as netgen merges them: fingers and m of
+    one model and length whose gate, bulk and pair of drain and source are
+    the same nets are one device of their summed width."""
+    widths, groups, problems = collections.Counter(), set(), []
+    for device in subcircuit.devices(cells):
+        values = dict(device.parameters)
+        unread = sorted(set(values) - set(SIZES + JUNCTION_SIZES))
+        where = f"{device.name}, {subcircuit.path} line {device.line}"
+        if unread:
+            problems.append(f"{where}: parameters {' '.join(unread)} that the audit does not read")
+        try:
+            width, length = picometres(values["w"]), picometres(values["l"])
+            multiple = int(values.get("m", "1"))
+            if multiple < 1:
+                raise ValueError(multiple)
+        except (KeyError, ValueError, OverflowError):
+            problems.append(f"{where}: no w, l and m that the audit can read")
+            continue
+        widths[(device.model, length)] += width * multiple
+        nets = device.nets
+        terminals = (nets[1], nets[3], frozenset((nets[0], nets[2]))) if len(nets) == 4 else nets
+        groups.add((device.model, length, terminals))
+    counts = collections.Counter(model for model, _, _ in groups)
+    return Merged(widths, counts, problems)
+
+
+def device_sizes(inputs):
+    """Merged devices of each cell, layout and source, for every master and the top."""
+    cells, sizes = inputs.cells, {}
     for name in sorted(masters(inputs)):
         schematic = inputs.schematics.get(name)
         extracted, _ = layout_side(inputs, name)
         if schematic is None or extracted is None:
             continue
-        counts[name] = (collections.Counter(device.model for device in extracted.devices(cells)),
-                        collections.Counter(device.model for device in schematic.devices(cells)))
-    top = collections.Counter(device.model for device in inputs.layout[inputs.top].devices(cells))
-    counts[inputs.top] = (top, collections.Counter())
-    return counts
+        sizes[name] = (merge(extracted, cells), merge(schematic, cells))
+    nothing = Merged(collections.Counter(), collections.Counter(), [])
+    sizes[inputs.top] = (merge(inputs.layout[inputs.top], cells), nothing)
+    return sizes
+
+
+def microns(picometre):
+    return f"{picometre / PICO:g}"
 
 
 def check_models(inputs):
     found = []
-    for name, (layout, source) in model_counts(inputs).items():
-        if layout == source:
+    for name, (layout, source) in device_sizes(inputs).items():
+        for problem in layout.problems + source.problems:
+            found.append(Finding(5, name, problem))
+        if layout.widths == source.widths:
             continue
-        differences = [f"{model} {layout[model]} in the layout, {source[model]} in the source"
-                       for model in sorted(set(layout) | set(source)) if layout[model] != source[model]]
+        differences = [f"{model} l={microns(length)}: w {microns(layout.widths[model, length])} in the layout, "
+                       f"{microns(source.widths[model, length])} in the source"
+                       for model, length in sorted(set(layout.widths) | set(source.widths))
+                       if layout.widths[model, length] != source.widths[model, length]]
         found.append(Finding(5, name, "; ".join(differences)))
     return found
 
@@ -324,7 +479,7 @@ def check_netgen(inputs):
     found = []
     for entry in inputs.netgen:
         cell = entry["name"][0] if "name" in entry else "device class"
-        if "name" in entry:
+        if "name" in entry and len(entry["devices"]) == 2:
             layout, source = (device_totals(side) for side in entry["devices"])
             if layout != source:
                 differences = [f"{model} {layout[model]} against {source[model]}"
@@ -347,8 +502,77 @@ def check_netgen(inputs):
         if not MATCH.fullmatch(log.verdict):
             found.append(Finding(7, inputs.top, f"netgen's final result is '{log.verdict}' ({what})"))
     for number, line in enumerate(inputs.log.lines, 1):
-        if line.startswith("Error"):
+        if line.startswith("Error") and not SKIPPED.match(line.strip()):
             found.append(Finding(7, inputs.top, f"netgen log line {number}: {line.strip()}"))
+    return found
+
+
+# ======================================================================
+# Rule 8: what netgen compared
+# ======================================================================
+
+def holds_devices(inputs, name):
+    schematic = inputs.schematics.get(name)
+    extracted, _ = layout_side(inputs, name)
+    return any(subcircuit is not None and subcircuit.devices(inputs.cells) for subcircuit in (schematic, extracted))
+
+
+def compared_pairs(inputs):
+    return {entry["name"][0]: entry for entry in inputs.netgen
+            if "name" in entry and entry["name"][0] == entry["name"][1]}
+
+
+def listed(counts):
+    return ", ".join(f"{name} {count}" for name, count in sorted(counts.items())) or "none"
+
+
+def check_comparison(inputs):
+    """netgen's counts against the audit's own: instances in the top, a
+    compared pair for every cell with devices and its merged devices, and
+    one flatten line for every device-less cell."""
+    found, pairs, placed = [], compared_pairs(inputs), masters(inputs)
+    expected = collections.Counter({name: count for name, count in placed.items() if holds_devices(inputs, name)})
+
+    # Top
+    top = pairs[inputs.top]
+    if len(top["devices"]) != 2:
+        found.append(Finding(8, inputs.top, "netgen lists no devices of the top (JSON devices)"))
+    for side, label in zip(top["devices"], ("layout", "source")):
+        counts = device_totals(side)
+        if counts != expected:
+            found.append(Finding(8, inputs.top, f"netgen compared {sum(counts.values())} instances in the {label} "
+                                                f"top ({listed(counts)}), where the source places "
+                                                f"{sum(expected.values())} of cells with devices "
+                                                f"({listed(expected)})"))
+
+    # Cells with devices, each a compared pair of merged devices
+    sizes = device_sizes(inputs)
+    for name in sorted(expected):
+        entry = pairs.get(name)
+        if entry is None:
+            found.append(Finding(8, name, "no compared pair in netgen's report, so its devices were not compared"))
+            continue
+        if len(entry["devices"]) != 2:
+            found.append(Finding(8, name, "netgen lists no devices of its compared pair (JSON devices)"))
+            continue
+        if name not in sizes:
+            continue
+        for side, label, merged in zip(entry["devices"], ("layout", "source"), sizes[name]):
+            counts = device_totals(side)
+            if counts != merged.counts:
+                found.append(Finding(8, name, f"netgen counts {listed(counts)} in the {label}, where the audit "
+                                              f"merges the {label} netlist into {listed(merged.counts)}"))
+
+    # Device-less cells, each dropped by one flatten line
+    for name, count in sorted(placed.items()):
+        if name in expected:
+            continue
+        lines = [number for number, line in enumerate(inputs.comparison.lines, 1)
+                 if (match := UNMATCHED.match(line.strip())) and match[1] == name]
+        if len(lines) != 1:
+            where = f" (lines {', '.join(map(str, lines))})" if lines else ""
+            found.append(Finding(8, name, f"{len(lines)} flatten lines in netgen's comparison output{where}, "
+                                          f"where one must drop its {count} instances"))
     return found
 
 
@@ -359,6 +583,6 @@ def check_netgen(inputs):
 def audit(inputs, setup_path):
     findings = (check_sides(inputs) + check_repeats(inputs) + check_cards(inputs)
                 + check_setup(inputs, setup_path) + check_log_actions(inputs)
-                + check_models(inputs) + check_counts(inputs) + check_netgen(inputs))
+                + check_models(inputs) + check_counts(inputs) + check_netgen(inputs) + check_comparison(inputs))
     return sorted(set(findings))
 
