@@ -13,8 +13,9 @@ the fix that was made (or the reason why none was needed) and the test or run
 that covers it. Sections 2, 3 and 7 hold the three reviews. Sections 4 and 8
 hold the findings of two trials of the library as a user would make it,
 section 5 those found while the first logic cells were drawn, section 6
-those of the first characterisation, and section 9 those of the routed block
-and the reports on contacts and spacings.
+those of the first characterisation, section 9 those of the routed block
+and the reports on contacts and spacings, section 10 those of the LVS study,
+and section 11 those of the audit's comparison checks.
 
 Where a row has no cover yet, it names the later step that brings the test and
 the key of its row in ``signoff/pending``. The later steps are named by the
@@ -1132,4 +1133,103 @@ below.
        four are placed, which is the figure that matters.
      - ``test_pnr_stops_on_fewer_than_four_decaps`` in
        ``tests/test_block_flow.py``.
+     - none
+
+
+11. The audit's comparison checks and the literal setup
+=======================================================
+
+A probe outside the project planted 33 faults and 6 correct variations into
+copies of the block LVS, and a reader then worked two more cases (section 5
+of the design review of the architecture). DR-25 to DR-28 are their
+findings, and each was reproduced here before the fix: the worst case of
+DR-25 on the routed block at commit 28237f3 (2026-12-21), where netgen
+reported "Circuits match uniquely." and the audit passed, and the others on
+the audit's small cases with netgen 1.5.321. The findings are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending
+   * - DR-25
+     - An ``ignore class`` of ``tap_1`` written through ``eval`` or inside
+       an ``lmap`` passed, because the setup reader followed only
+       ``foreach``, ``while``, ``for``, ``proc``, ``catch`` and ``if``.
+       ``eval ignore class chelvo_sc__inv_1`` left the 14 inverters out of
+       the comparison (75 devices in the top on each side instead of 89),
+       and with one inverter's input also moved to another net netgen still
+       reported a unique match and the audit passed. ``property parallel
+       all`` merged the 45 decaps into one device. The pull-up of ``inv_1``
+       drawn as two 0.6 um fingers failed rule 5, while the same split
+       written with ``m=2`` passed.
+     - high
+     - The setup is data. The audit accepts only the literal commands of a
+       fixed list (README section 6) and refuses every other command, any
+       substitution and ``{*}``. Rule 8 binds netgen's report to the
+       audit's own counts: the top's instances master by master, a
+       compared pair for every cell with devices, netgen's count of each
+       model in the pair against the audit's merged devices, and one
+       flatten line for every device-less cell. Rule 5 compares the total
+       width of each model and length. ``netgen/chelvo_setup.tcl`` is
+       written out as 19 literal lines.
+     - The fault ``hidden_miswire`` in ``faults`` of ``signoff run``;
+       ``test_netgen_with_an_inverter_ignored_through_eval_hides_a_miswire``,
+       ``test_setup_command_off_the_list_fails`` (``eval``, ``lmap``,
+       ``property parallel enable`` without a class and 37 more),
+       ``test_netgen_and_audit_merge_a_correct_split`` (fingers, parallel
+       cards, ``m=2``, drain and source swapped) and
+       ``test_top_count_other_than_the_source_places_fails`` in
+       ``tests/test_lvs.py``. The probe's other cases were not at hand and
+       were not run again.
+     - none
+   * - DR-26
+     - A trial of ``signoff`` kind ``block`` on a block of the library
+       built by OpenROAD-flow-scripts failed first on the platform name,
+       on 65 ports without a buffer and on a missing ``runs/signoff.csv``,
+       and ``crossings`` stopped on a design without a register.
+     - medium
+     - The macros' design files, buffers, fill order and recorded figures
+       follow architecture section 15.2.
+     - Not yet covered. Each macro's ``signoff run`` and the project test
+       that its netlist holds no sequential cell come with the macros.
+     - ``plan:macro:incrementer_16_signoff``,
+       ``plan:macro:priority_16_signoff``,
+       ``plan:macro:no_sequential``
+   * - DR-27
+     - The first delay goal of the incrementer, 0.85 times the hd build,
+       left the slow corner with negative slack, because the library's
+       typical Liberty is slower than hd's in chains of light loads.
+     - high
+     - The locked goals are parity with the hd build through the same flow,
+       and the comparison report simulates each build's worst path in
+       ngspice on extracted cells.
+     - Not yet covered. The goals are measured by the macros' ``signoff
+       run`` and the worst-path benches.
+     - ``incrementer_16:goals:path_tt_ns``,
+       ``priority_16:goals:path_tt_ns``,
+       ``plan:macro:comparison``
+   * - DR-28
+     - A setup line that acts on both sides alike hides a miswire from
+       checks that compare the two sides. With ``ignore class
+       sky130_fd_pr__pfet_01v8_hvt`` a cell whose schematic gates its
+       pull-up from the wrong net matched, with equal device counts in the
+       pair and at the top. An ``eval permute`` of a cell's A1 and B1 with
+       the two swapped on one instance matched as well.
+     - high
+     - Only ``permute`` of pins 1 and 3 of the two device classes is
+       accepted, and ``ignore``, ``equate`` and ``flatten`` of any class
+       are refused. netgen's count of each model in a pair must equal the
+       audit's own count in each netlist, not only the other side's.
+     - ``test_netgen_with_the_pfet_class_ignored_hides_a_miswired_pull_up``
+       (netgen matches; the audit fails on rules 4 and 8) and
+       ``test_netgen_with_a_cells_inputs_permuted_through_eval_hides_a_swap``
+       (netgen matches; the audit fails on rule 4) in
+       ``tests/test_lvs.py``.
      - none

@@ -9,7 +9,7 @@ The routed block ``chelvo_block`` is compared at device level with the
 project's own netgen setup, and ``python3 -m chelvo.lvs audit`` then judges
 the comparison. The flow and the audit's rules are described in section 6
 of the README. The figures below come from the run ``make`` on commit
-3f8e276 (2026-12-20), which routed the block, ran ``make lvs-block`` and
+RUNCOMMIT (2026-12-21), which routed the block, ran ``make lvs-block`` and
 then ``signoff run signoff/chelvo.toml``. The audit's own report of that
 run is ``doc/reports/lvs_audit.txt``, and ``rebuilt`` requires every later
 build to give the same report.
@@ -38,8 +38,8 @@ The audit read the inputs listed below.
    * - ``build/block/final.gds``
      - the placements of each master under ``chelvo_block``
    * - ``netgen/chelvo_setup.tcl``
-     - 18 commands (``set``, ``foreach``, ``if``, ``permute``,
-       ``property``, ``continue``), no ``ignore`` and no ``flatten``
+     - 19 literal commands (4 ``permute`` and 15 ``property``), each on
+       the audit's list
    * - ``build/lvs/chelvo_block.json``, ``chelvo_block.out`` and
        ``netgen.log``
      - netgen's JSON report, comparison output and console log
@@ -91,9 +91,13 @@ At one point the counts were compared with ``grep``.
 the audit's two counts. ``make lvs-block`` repeats this comparison on
 every run.
 
-The device models of each cell were equal on both sides: one nfet_01v8 and
+The merged devices of each cell were equal on both sides: one nfet_01v8 and
 one pfet_01v8_hvt in ``inv_1`` and ``decap_4``, three of each in
-``a21oi_1`` and seven of each in ``maj3_1``. ``tap_1`` came out alone as an
+``a21oi_1`` and seven of each in ``maj3_1``, with the same total width of
+each model and length (in ``maj3_1``, 3.17 um of nfet_01v8 and 4.3 um of
+pfet_01v8_hvt at 0.15 um). netgen's count of each model in the compared
+pair of every cell equalled these counts on both sides, and its top held
+the 89 instances of cells with devices that the Verilog places. ``tap_1`` came out alone as an
 empty subcircuit with the ports VGND and VPWR, and ``fill_1`` with VGND,
 VNB, VPB and VPWR, as their schematics give. The only flatten lines were
 netgen's of the 45 fill cells and the 5 taps, which the audit accepted
@@ -104,9 +108,10 @@ side of the top with the Verilog's count.
 =========
 
 Each fault of the study was applied to a copy of the project at commit
-3f8e276 with its built files, and ``make lvs-block`` was run on it. The
-table below gives netgen's verdict and the audit's findings for each.
-netgen matched three of the five faulty blocks.
+5800a2f with its built files, and ``make lvs-block`` was run on it, on
+2026-12-21. The table below gives netgen's verdict and the audit's findings
+for each. netgen matched four of the six faulty blocks, and the audit
+refused all six.
 
 .. list-table::
    :header-rows: 1
@@ -126,18 +131,24 @@ netgen matched three of the five faulty blocks.
      - 2, repeated port name
    * - ``m_devices``
      - subcell ``inv_1`` failed matching
-     - 12
+     - 11
      - 3, M card or short model name
    * - ``ignored_tap``
      - Circuits match uniquely
-     - 1
+     - 2
      - 4, ``ignore class`` in the setup
    * - ``wrong_variant``
      - subcells ``inv_1``, ``decap_4``, ``maj3_1`` and ``a21oi_1`` failed
        matching
-     - 26
+     - 27
      - 5, device models differ
+   * - ``hidden_miswire``
+     - Circuits match uniquely
+     - 4
+     - 8, no compared pair of ``inv_1``, and 75 instances in the top on
+       each side where the Verilog places 89
 
-``faults`` in ``signoff run`` of the same run planted each of them again
-and found the audit's words in every case (10 of 10 faults caught in
-34 s, with the five earlier faults of the library).
+In ``wrong_variant`` the layout holds no ``pfet_01v8_hvt``, so netgen also
+skipped the setup lines of that class in circuit 1, and the audit names
+each of them. ``faults`` in ``signoff run`` plants every fault again and
+looks for the audit's words.

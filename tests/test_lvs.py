@@ -92,11 +92,12 @@ class Case:
         return ["--layout", self.layout, "--alone", self.alone, "--source", self.source,
                 "--schematics", self.schematics, "--gds", self.gds, "--setup", self.setup,
                 "--json", self.json, "--log", self.log, "--comparison", self.comparison,
+                "--netgen-folder", self.folder,
                 "--report", self.folder / "audit.txt"]
 
     def inputs(self):
         return lvs.read_inputs(self.layout, self.alone, self.source, [self.schematics], self.gds,
-                               self.setup, self.json, self.log, self.comparison)
+                               self.setup, self.json, self.log, self.comparison, self.folder)
 
     def findings(self):
         return lvs.audit(self.inputs(), self.setup)
@@ -402,6 +403,25 @@ def test_port_repeated_in_the_verilog_module_fails(case):
     assert found[0].detail == f"A more than once in the port list of module {TOP} (source line 5)"
 
 
+def test_source_nets_that_differ_only_in_case_fail(case):
+    # netgen reads the Verilog without case once it has read a SPICE file,
+    # so the new net N1 joins n1 and the open input of second is hidden
+    case.edit(case.source, " wire n1;", " wire n1;\n wire N1;")
+    case.edit(case.source, "chelvo_sc__inv_1 second (.A(n1),", "chelvo_sc__inv_1 second (.A(N1),")
+    found = case.findings()
+    assert rules(found) == [(2, TOP)]
+    assert found[0].detail == "nets N1 and n1 of the source differ only in case, and netgen joins them (source line 15)"
+
+
+@pytest.mark.parametrize("where", ["layout", "schematic"])
+def test_subcircuit_nets_that_differ_only_in_case_fail(case, where):
+    path, old, new = ((case.layout, "X1 Y A VPWR VPB", "X1 y A VPWR VPB") if where == "layout" else
+                      (case.schematics, "XMP Y A VPWR VPB", "XMP y A VPWR VPB"))
+    case.edit(path, old, new)
+    found = [finding for finding in case.findings() if finding.rule == 2]
+    assert rules(found) == [(2, INV)] and found[0].detail.startswith("nets Y and y differ only in case")
+
+
 # ======================================================================
 # Rule 3: M cards and model names
 # ======================================================================
@@ -462,6 +482,11 @@ def test_setup_comments_and_continuation_lines_pass(case):
     assert case.findings() == []
 
 
+def test_setup_with_crlf_line_ends_passes(case):
+    case.setup.write_bytes(case.setup.read_bytes().replace(b"\n", b"\r\n"))
+    assert case.findings() == []
+
+
 REFUSED = [
     # Other commands
     (f'ignore class "-circuit2 {TAP}"', TAP, "'ignore class' in the setup"),
@@ -480,6 +505,7 @@ REFUSED = [
     ("permute default", TOP, "'permute' in the setup"),
     ("property default", TOP, "'property' in the setup"),
     ("property parallel enable", TOP, "'property' in the setup"),
+    ("property parallel all", TOP, "'property' in the setup"),
     # Other classes and pins
     (f"permute {{-circuit1 {INV}}} A Y", INV, "'permute' in the setup"),
     (f"permute {{-circuit2 {NFET}}} 1 2", TOP, f"'permute' of -circuit2 {NFET} pins 1 2"),
@@ -537,6 +563,32 @@ def test_setup_that_tcl_reads_otherwise_is_garbled(case, text, message):
     add_to_setup(case, text)
     with pytest.raises(lvs.LvsError, match=re.escape(message)):
         case.inputs()
+
+
+@pytest.mark.parametrize("logged, words", [
+    ("other_setup.tcl", "netgen read the setup other_setup.tcl, which is not the audited"),
+    (None, "netgen's log names 0 setup files"),
+    ("setup.tcl\nReading setup file setup.tcl", "netgen's log names 2 setup files"),
+], ids=["another file", "none", "twice"])
+def test_setup_that_netgen_read_must_be_the_audited_one(case, logged, words):
+    if logged == "other_setup.tcl":
+        shutil.copy(case.setup, case.folder / logged)
+    replacement = f"Reading setup file {logged}\n" if logged else ""
+    case.edit(case.log, "Reading setup file setup.tcl\n", replacement)
+    found = case.findings()
+    assert rules(found) == [(4, TOP)] and words in found[0].detail
+
+
+@pytest.mark.parametrize("line, cell", [(f"Model {INV} pin A == Y", INV), (f"Model {NFET} pin 1 == 2", TOP),
+                                        (f"Model {SVT} pin 1 == 3", TOP), (f"Model {HVT} pin 3 == 1", None)],
+                         ids=["cell inputs", "gate and drain", "other class", "source and drain"])
+def test_permute_that_netgen_logged_is_judged(case, line, cell):
+    # A permute in the netgen script, outside the setup, leaves only this line
+    case.edit(case.log, "Reading setup file setup.tcl\n", f"{line}\nReading setup file setup.tcl\n")
+    found = case.findings()
+    assert rules(found) == ([(4, cell)] if cell else [])
+    if cell:
+        assert "which is not on the audit's list (netgen log line" in found[0].detail
 
 
 @pytest.mark.parametrize("line, found", [
@@ -717,7 +769,7 @@ def test_pfet_variant_differs(case, side):
     case.edit(path, HVT, SVT)
     found = case.findings()
     assert rules(found) == [(5, INV), (8, INV)]
-    layout, source = ("1.2", "0") if side == "layout" else ("0", "1.2")
+    layout, source = ("1.2", "none") if side == "layout" else ("none", "1.2")
     assert f"{SVT} l=0.15: w {layout} in the layout, {source} in the source" in found[0].detail
     assert found[1].detail.endswith(f"where the audit merges the {side} netlist into {NFET} 1, {SVT} 1")
 
@@ -772,6 +824,28 @@ def test_netgen_and_audit_merge_a_correct_split(case, side, old, new):
     assert layout.widths[HVT, 150000] == source.widths[HVT, 150000] == 1200000
 
 
+def test_netgen_and_audit_read_parameters_in_upper_case(case):
+    case.edit(case.schematics, f"XMP Y A VPWR VPB {HVT} w=1.2 l=0.15", f"XMP Y A VPWR VPB {HVT} W=1.2 L=0.15")
+    run_netgen(case)
+    assert case.findings() == []
+
+
+def test_width_moved_between_two_devices_fails(case):
+    # Equal totals, so only the widths device by device show it, whatever
+    # netgen's property check was told
+    add_two_a21oi(case)
+    schematic = case.schematics.read_text()
+    schematic = schematic.replace("XMA1 Y A1 n VNB sky130_fd_pr__nfet_01v8 w=0.65",
+                                  "XMA1 Y A1 n VNB sky130_fd_pr__nfet_01v8 w=0.75")
+    schematic = schematic.replace("XMA2 n A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65",
+                                  "XMA2 n A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.55")
+    case.schematics.write_text(schematic)
+    run_netgen(case)
+    found = [finding for finding in case.findings() if finding.rule == 5]
+    assert [(finding.cell, finding.detail) for finding in found] == [
+        (A21OI, f"{NFET} l=0.15: w 0.65 + 0.65 + 0.65 in the layout, 0.55 + 0.65 + 0.75 in the source")]
+
+
 @pytest.mark.parametrize("second, widths", [("w=0.605", "w 1.205 in the layout, 1.2"),
                                             ("w=0.595", "w 1.195 in the layout, 1.2"),
                                             ("w=0.601", "w 1.201 in the layout, 1.2")],
@@ -789,7 +863,7 @@ def test_fingers_of_another_length_do_not_add_up(case):
               FINGERS.replace("w=0.6 l=0.15\nX2", "w=0.6 l=0.18\nX2"))
     found = [finding for finding in case.findings() if finding.rule == 5]
     assert found[0].detail == (f"{HVT} l=0.15: w 0.6 in the layout, 1.2 in the source; "
-                               f"{HVT} l=0.18: w 0.6 in the layout, 0 in the source")
+                               f"{HVT} l=0.18: w 0.6 in the layout, none in the source")
 
 
 @pytest.mark.parametrize("parameters, problem", [
@@ -1044,6 +1118,23 @@ def test_device_less_cell_without_its_flatten_line_fails(case, cell, line):
                                f"instances")
 
 
+@pytest.mark.parametrize("old, new, words", [
+    ("TAP_1 (.VGND(VGND),\n    .VPWR(VPWR));", "TAP_1 (.VGND(VGND),\n    .VPWR(VGND));",
+     "pin VPWR on VGND in 1 instance of the source, where the cells with devices put their power pins on VPWR"),
+    ("TAP_1 (.VGND(VGND),", "TAP_1 (.VGND(VPWR),",
+     "pin VGND on VPWR in 1 instance of the source, where the cells with devices put their ground pins on VGND"),
+    ("    .VPB(VPWR),\n    .VPWR(VPWR));\n chelvo_sc__inv_1 first",
+     "    .VPB(n1),\n    .VPWR(VPWR));\n chelvo_sc__inv_1 first",
+     "pin VPB on n1 in 1 instance of the source, where the cells with devices put their power pins on VPWR"),
+], ids=["tap on ground", "tap on power", "fill on a signal"])
+def test_device_less_cell_pin_on_another_net_fails(case, old, new, words):
+    case.edit(case.source, old, new)
+    found = case.findings()
+    cell = FILL if "VPB" in words else TAP
+    assert rules(found) == [(8, cell)] and found[0].detail.startswith(words)
+    assert "and netgen drops the cell with its pins" in found[0].detail
+
+
 def test_device_less_cell_with_two_flatten_lines_fails(case):
     case.edit(case.comparison, TAP_FLATTEN + "\n", TAP_FLATTEN + "\n" + TAP_FLATTEN + "\n")
     found = case.findings()
@@ -1126,8 +1217,9 @@ def test_netgen_with_a_cells_inputs_permuted_through_eval_hides_a_swap(case):
     assert lvs.read_log(case.log).verdict == "Circuits match uniquely."
     found = case.findings()
     assert rules(found) == [(4, A21OI)]
-    assert [finding.detail.split(" (")[0] for finding in found] == ["'eval' in the setup, which is not on the "
-                                                                   "audit's list of literal commands"] * 2
+    assert sorted(finding.detail.split(" (")[0] for finding in found) == (
+        ["'eval' in the setup, which is not on the audit's list of literal commands"] * 2
+        + [f"netgen permuted pins A1 and B1 of {A21OI}, which is not on the audit's list"] * 2)
 
 # ======================================================================
 # Missing and garbled inputs
@@ -1224,8 +1316,8 @@ def test_command_with_findings_lists_each_and_writes_the_report(case):
     result = command(*case.arguments())
     assert result.returncode == 1
     lines = result.stdout.splitlines()
-    assert lines[0] == f"{INV}: device models differ: {SVT} l=0.15: w 1.2 in the layout, 0 in the source; " \
-                       f"{HVT} l=0.15: w 0 in the layout, 1.2 in the source"
+    assert lines[0] == f"{INV}: device models differ: {SVT} l=0.15: w 1.2 in the layout, none in the source; " \
+                       f"{HVT} l=0.15: w none in the layout, 1.2 in the source"
     assert lines[1] == f"{TAP}: instance counts differ: 2 in the source, 1 in the layout (GDS hierarchy)"
     assert lines[2].startswith(f"{INV}: netgen compared other than the netlists hold: netgen counts")
     assert "FAIL, 3 findings" in lines[3]

@@ -27,6 +27,7 @@ def main(argv=None):
     run.add_argument("--json", default="build/lvs/chelvo_block.json", help="netgen's JSON report")
     run.add_argument("--log", default="build/lvs/netgen.log", help="netgen's console log")
     run.add_argument("--comparison", default="build/lvs/chelvo_block.out", help="netgen's comparison output")
+    run.add_argument("--netgen-folder", default=".", help="folder that netgen ran in")
     run.add_argument("--report", type=pathlib.Path, default=pathlib.Path("build/reports/lvs_audit.txt"),
                      help="report to write")
     args = parser.parse_args(argv)
@@ -35,7 +36,7 @@ def main(argv=None):
     args.report.unlink(missing_ok=True)
     try:
         inputs = read_inputs(args.layout, args.alone, args.source, args.schematics, args.gds,
-                             args.setup, args.json, args.log, args.comparison)
+                             args.setup, args.json, args.log, args.comparison, args.netgen_folder)
     except LvsError as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 2

@@ -26,6 +26,7 @@ class Inputs:
     log: Log
     comparison: Log
     files: dict             # input kind: paths as given
+    netgen_folder: str = "."    # where netgen ran, for the paths that its log names
 
     @property
     def top(self):
@@ -45,7 +46,7 @@ class Inputs:
         return name in library.CELLS and library.CELLS[name].empty
 
 
-def read_inputs(layout, alone, source, schematics, gds_path, setup, netgen, log, comparison):
+def read_inputs(layout, alone, source, schematics, gds_path, setup, netgen, log, comparison, netgen_folder="."):
     if not pathlib.Path(alone).is_dir():
         raise LvsError(f"{alone}: no such folder of alone extractions")
     alone_files = sorted(pathlib.Path(alone).glob("*.spice"))
@@ -77,5 +78,6 @@ def read_inputs(layout, alone, source, schematics, gds_path, setup, netgen, log,
                "netgen setup": [str(setup)],
                "netgen JSON": [str(netgen)],
                "netgen log": [str(log)],
-               "netgen comparison": [str(comparison)]})
+               "netgen comparison": [str(comparison)]},
+        netgen_folder=str(netgen_folder))
 

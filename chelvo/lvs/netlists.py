@@ -116,7 +116,11 @@ class Instance:
     name: str
     pins: tuple             # pin names of named connections
     line: int
-    unconnected: tuple = () # pins named with nothing in their brackets
+    connections: tuple = () # (pin, net as written, empty where unconnected)
+
+    @property
+    def unconnected(self):
+        return tuple(pin for pin, net in self.connections if not net)
 
 
 @dataclasses.dataclass
@@ -125,6 +129,7 @@ class Module:
     ports: list             # one name a bit, a[0] for bit 0 of bus a
     instances: list
     line: int = 0
+    nets: dict = dataclasses.field(default_factory=dict)   # net name: first line
 
 
 VERILOG = re.compile(r"""
@@ -135,6 +140,9 @@ VERILOG = re.compile(r"""
 """, re.VERBOSE | re.DOTALL)
 
 DECLARATIONS = ("input", "output", "inout", "wire", "tri", "supply0", "supply1")
+
+# Numbers and marks among the tokens of a connection
+NOT_A_NAME = re.compile(r"\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+|[()\[\]{},;:.=#]")
 
 
 def verilog_tokens(text):
@@ -171,19 +179,19 @@ class Tokens:
         return token
 
     def skip_until(self, *ends):
-        """Tokens up to one of ends at bracket depth zero; the end is not taken."""
-        depth = 0
+        """Tokens up to one of ends at bracket depth zero, returned; the end is not taken."""
+        depth, skipped = 0, []
         while True:
             token = self.peek()
             if token is None:
                 raise ValueError(f"line {self.line()}: file ends inside a statement")
             if depth == 0 and token in ends:
-                return
+                return skipped
             depth += token in ("(", "[", "{")
             depth -= token in (")", "]", "}")
             if depth < 0:
                 raise ValueError(f"line {self.line()}: unbalanced '{token}'")
-            self.take()
+            skipped.append((self.take(), self.tokens[self.position - 1][1]))
 
 
 def read_verilog(path):
@@ -217,7 +225,13 @@ def verilog_module(tokens):
         tokens.take(")")
     tokens.take(";")
 
-    widths, instances = {}, []
+    widths, instances, nets = {}, [], {}
+
+    def named(words):
+        for word, line in words:
+            if not NOT_A_NAME.fullmatch(word):
+                nets.setdefault(word, line)
+
     while tokens.peek() != "endmodule":
         line = tokens.line()
         word = tokens.take()
@@ -232,6 +246,7 @@ def verilog_module(tokens):
                 bits = list(range(high, low - 1, -1) if high >= low else range(high, low + 1))
             while True:
                 net = tokens.take()
+                named([(net, line)])
                 if word != "wire":
                     widths[net] = bits
                 if tokens.peek() != ",":
@@ -239,7 +254,7 @@ def verilog_module(tokens):
                 tokens.take(",")
             tokens.take(";")
         elif word == "assign":
-            tokens.skip_until(";")
+            named(tokens.skip_until(";"))
             tokens.take(";")
         elif re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", word):
             if tokens.peek() == "#":
@@ -249,23 +264,23 @@ def verilog_module(tokens):
                 tokens.take(")")
             instance = tokens.take()
             tokens.take("(")
-            pins, unconnected = [], []
+            pins, connections = [], []
             while tokens.peek() != ")":
                 if tokens.peek() == ".":
                     tokens.take(".")
                     pins.append(tokens.take())
                     tokens.take("(")
-                    if tokens.peek() == ")":
-                        unconnected.append(pins[-1])
-                    tokens.skip_until(")")
+                    net = tokens.skip_until(")")
+                    named(net)
+                    connections.append((pins[-1], "".join(word for word, _ in net)))
                     tokens.take(")")
                 else:
-                    tokens.skip_until(",", ")")
+                    named(tokens.skip_until(",", ")"))
                 if tokens.peek() != ")":
                     tokens.take(",")
             tokens.take(")")
             tokens.take(";")
-            instances.append(Instance(word, instance, tuple(pins), line, tuple(unconnected)))
+            instances.append(Instance(word, instance, tuple(pins), line, tuple(connections)))
         else:
             raise ValueError(f"line {line}: cannot read a statement starting with '{word}'")
     tokens.take("endmodule")
@@ -275,5 +290,5 @@ def verilog_module(tokens):
         if port not in widths:
             raise ValueError(f"port {port} of {name} has no direction")
         ports += [port if bit is None else f"{port}[{bit}]" for bit in widths[port]]
-    return Module(name, ports, instances, first)
+    return Module(name, ports, instances, first, nets)
 

@@ -4,15 +4,18 @@
 
 import collections
 import dataclasses
+import os
+import pathlib
 import re
 
+from chelvo import library
 from chelvo.lvs.netgen import NOFLATTEN, PLACEHOLDER, REPLACED, UNMATCHED
 
 PREFIX = "sky130_fd_pr__"
 
 RULES = {
     1: "subcircuit sides differ",
-    2: "repeated port name",
+    2: "repeated port name, or names equal but for case",
     3: "M card or short model name",
     4: "setup refused, or a library cell ignored or flattened",
     5: "device models differ",
@@ -177,8 +180,26 @@ def every_subcircuit(inputs):
         yield from group.values()
 
 
+def same_but_case(names):
+    groups = collections.defaultdict(set)
+    for name in names:
+        groups[name.lower()].add(name)
+    return [sorted(group) for _, group in sorted(groups.items()) if len(group) > 1]
+
+
 def check_repeats(inputs):
+    """Names repeated in a port list, and names that differ only in case.
+    netgen reads the Verilog without case once it has read a SPICE file, and
+    SPICE has no case, so two such nets of one netlist are joined."""
     found = []
+    for group in same_but_case(list(inputs.source.nets) + inputs.source.ports):
+        found.append(Finding(2, inputs.top, f"nets {' and '.join(group)} of the source differ only in case, and "
+                                            f"netgen joins them (source line {inputs.source.nets.get(group[0], 0)})"))
+    for subcircuit in every_subcircuit(inputs):
+        names = set(subcircuit.ports) | {net for element in subcircuit.elements for net in element.nets}
+        for group in same_but_case(names):
+            found.append(Finding(2, subcircuit.name, f"nets {' and '.join(group)} differ only in case, and netgen "
+                                                     f"joins them ({subcircuit.path} line {subcircuit.line})"))
     repeated = sorted(name for name, count in collections.Counter(inputs.source.ports).items() if count > 1)
     if repeated:
         found.append(Finding(2, inputs.top, f"{' '.join(repeated)} more than once in the port list of module "
@@ -216,6 +237,8 @@ MERGING    = {"l critical", "w add"}
 TOLERANCE  = 1e-4           # greatest relative tolerance on w and l
 SKIPPED    = re.compile(r"Error (\S+):(\d+) \(ignoring\),\s*(.*)$")
 SETUP_ERRORS = "There were errors reading the setup file"
+READING    = re.compile(r"Reading setup file (.+)$")
+PERMUTED   = re.compile(r"Model (\S+) pin (\S+) == (\S+)$")
 
 
 def fet_class(word):
@@ -287,6 +310,29 @@ def check_setup(inputs, path):
                                                 f"(netgen log line {number})"))
     if not skipped and any(SETUP_ERRORS in line for line in inputs.log.lines):
         found.append(Finding(4, inputs.top, f"netgen says '{SETUP_ERRORS}' and names no line"))
+    return found + check_setup_read(inputs, path)
+
+
+def check_setup_read(inputs, path):
+    """The setup that netgen read is the audited one, and every pin that
+    netgen permuted, from the setup or from any other script, is on the list."""
+    found = []
+    read = [(number, match[1].strip()) for number, line in enumerate(inputs.log.lines, 1)
+            if (match := READING.match(line.strip()))]
+    if len(read) != 1:
+        found.append(Finding(4, inputs.top, f"netgen's log names {len(read)} setup files, where it must read "
+                                            f"the audited {path} once"))
+    for number, logged in read:
+        where = pathlib.Path(inputs.netgen_folder) / logged
+        if not (where.is_file() and os.path.samefile(where, path)):
+            found.append(Finding(4, inputs.top, f"netgen read the setup {logged}, which is not the audited {path} "
+                                                f"(netgen log line {number})"))
+    for number, line in enumerate(inputs.log.lines, 1):
+        match = PERMUTED.match(line.strip())
+        if match and not (match[1] in FETS and {match[2], match[3]} == {"1", "3"}):
+            named = match[1] if inputs.is_library(match[1]) else inputs.top
+            found.append(Finding(4, named, f"netgen permuted pins {match[2]} and {match[3]} of {match[1]}, which "
+                                           f"is not on the audit's list (netgen log line {number}: {line.strip()})"))
     return found
 
 
@@ -357,9 +403,14 @@ JUNCTION_SIZES = ("ad", "as", "pd", "ps")
 
 @dataclasses.dataclass
 class Merged:
-    widths: collections.Counter     # (model, length in pm): total width in pm
+    devices: dict                   # (model, length in pm): widths in pm of the merged devices, sorted
     counts: collections.Counter     # model: devices once parallel ones are merged
     problems: list                  # devices whose size cannot be read
+
+    @property
+    def widths(self):
+        """Total width in pm of each model and length."""
+        return collections.Counter({key: sum(widths) for key, widths in self.devices.items()})
 
 
 def picometres(text):
@@ -373,9 +424,9 @@ def merge(subcircuit, cells):
     """The devices of a subcircuit as netgen merges them: fingers and m of
     one model and length whose gate, bulk and pair of drain and source are
     the same nets are one device of their summed width."""
-    widths, groups, problems = collections.Counter(), set(), []
+    groups, problems = collections.Counter(), []
     for device in subcircuit.devices(cells):
-        values = dict(device.parameters)
+        values = {name.lower(): value for name, value in device.parameters}
         unread = sorted(set(values) - set(SIZES + JUNCTION_SIZES))
         where = f"{device.name}, {subcircuit.path} line {device.line}"
         if unread:
@@ -388,12 +439,14 @@ def merge(subcircuit, cells):
         except (KeyError, ValueError, OverflowError):
             problems.append(f"{where}: no w, l and m that the audit can read")
             continue
-        widths[(device.model, length)] += width * multiple
         nets = device.nets
         terminals = (nets[1], nets[3], frozenset((nets[0], nets[2]))) if len(nets) == 4 else nets
-        groups.add((device.model, length, terminals))
+        groups[(device.model, length, terminals)] += width * multiple
+    devices = collections.defaultdict(list)
+    for (model, length, _), width in groups.items():
+        devices[(model, length)].append(width)
     counts = collections.Counter(model for model, _, _ in groups)
-    return Merged(widths, counts, problems)
+    return Merged({key: tuple(sorted(widths)) for key, widths in devices.items()}, counts, problems)
 
 
 def device_sizes(inputs):
@@ -405,7 +458,7 @@ def device_sizes(inputs):
         if schematic is None or extracted is None:
             continue
         sizes[name] = (merge(extracted, cells), merge(schematic, cells))
-    nothing = Merged(collections.Counter(), collections.Counter(), [])
+    nothing = Merged({}, collections.Counter(), [])
     sizes[inputs.top] = (merge(inputs.layout[inputs.top], cells), nothing)
     return sizes
 
@@ -414,18 +467,25 @@ def microns(picometre):
     return f"{picometre / PICO:g}"
 
 
+def widths_of(merged, key):
+    return " + ".join(microns(width) for width in merged.devices.get(key, ())) or "none"
+
+
 def check_models(inputs):
+    """Merged devices of each model and length, width by width, so that a
+    width moved from one device to another shows even where netgen's
+    property check is switched off."""
     found = []
     for name, (layout, source) in device_sizes(inputs).items():
         for problem in layout.problems + source.problems:
             found.append(Finding(5, name, problem))
-        if layout.widths == source.widths:
-            continue
-        differences = [f"{model} l={microns(length)}: w {microns(layout.widths[model, length])} in the layout, "
-                       f"{microns(source.widths[model, length])} in the source"
-                       for model, length in sorted(set(layout.widths) | set(source.widths))
-                       if layout.widths[model, length] != source.widths[model, length]]
-        found.append(Finding(5, name, "; ".join(differences)))
+        keys = sorted(set(layout.devices) | set(source.devices))
+        differences = [f"{model} l={microns(length)}: w {widths_of(layout, (model, length))} in the layout, "
+                       f"{widths_of(source, (model, length))} in the source"
+                       for model, length in keys
+                       if layout.devices.get((model, length)) != source.devices.get((model, length))]
+        if differences:
+            found.append(Finding(5, name, "; ".join(differences)))
     return found
 
 
@@ -522,6 +582,49 @@ def compared_pairs(inputs):
             if "name" in entry and entry["name"][0] == entry["name"][1]}
 
 
+# Supply pins by name, for a cell that the library does not list
+SUPPLY_USES = {"VGND": "ground", "VNB": "ground", "VPB": "power", "VPWR": "power"}
+
+
+def pin_use(master, pin):
+    cell = library.CELLS.get(master)
+    uses = {entry.name: entry.use for entry in cell.pins} if cell else SUPPLY_USES
+    return uses.get(pin, "signal")
+
+
+def check_dropped_pins(inputs, expected):
+    """netgen flattens a device-less cell away with its pins, so the audit
+    requires each of its supply pins on a net that the cells with devices
+    give their pins of the same use, and none of its pins on a signal. A pin
+    that the schematic lacks is rule 1's."""
+    supplies = collections.defaultdict(set)
+    for instance in inputs.source.instances:
+        if instance.master in expected:
+            for pin, net in instance.connections:
+                supplies[pin_use(instance.master, pin)].add(net)
+    wrong = collections.defaultdict(list)
+    for instance in inputs.source.instances:
+        if instance.master in expected:
+            continue
+        schematic = inputs.schematics.get(instance.master)
+        for pin, net in instance.connections:
+            if schematic is not None and pin not in schematic.ports:
+                continue
+            use = pin_use(instance.master, pin)
+            if net and (use == "signal" or net not in supplies[use]):
+                wrong[(instance.master, pin, net, use)].append(instance)
+    found = []
+    for (master, pin, net, use), instances in sorted(wrong.items()):
+        named = ", ".join(f"{instance.name} (line {instance.line})" for instance in instances[:5])
+        more = f" and {len(instances) - 5} more" if len(instances) > 5 else ""
+        where = (f"where the cells with devices put their {use} pins on {' '.join(sorted(supplies[use])) or 'no net'}"
+                 if use != "signal" else "where a cell without devices has no signal to compare")
+        found.append(Finding(8, master, f"pin {pin} on {net} in {len(instances)} instance"
+                                        f"{'s' if len(instances) > 1 else ''} of the source, {where}, and netgen "
+                                        f"drops the cell with its pins: {named}{more}"))
+    return found
+
+
 def listed(counts):
     return ", ".join(f"{name} {count}" for name, count in sorted(counts.items())) or "none"
 
@@ -564,6 +667,7 @@ def check_comparison(inputs):
                                               f"merges the {label} netlist into {listed(merged.counts)}"))
 
     # Device-less cells, each dropped by one flatten line
+    found += check_dropped_pins(inputs, expected)
     for name, count in sorted(placed.items()):
         if name in expected:
             continue

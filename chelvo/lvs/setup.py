@@ -53,7 +53,7 @@ def tcl_commands(text):
         raise ValueError(f"line {start}: unbalanced '{opening}'")
 
     def word_ends(start, what):
-        if position < len(text) and text[position] not in " \t\n;":
+        if position < len(text) and text[position] not in " \t\r\n;":
             raise ValueError(f"line {start}: extra characters after the close {what}")
 
     while position < len(text):
@@ -85,7 +85,7 @@ def tcl_commands(text):
             position += 1
             close("{", "}", start)
             word = text[begin:position - 1]
-            if word == "*" and position < len(text) and text[position] not in " \t\n;":
+            if word == "*" and position < len(text) and text[position] not in " \t\r\n;":
                 words.append("{*}")
                 lines.append(start)
                 literal.append(False)
@@ -104,7 +104,7 @@ def tcl_commands(text):
             literal.append(not SUBSTITUTION & set(words[-1]))
         else:
             start, begin = line, position
-            while position < len(text) and text[position] not in " \t\n;":
+            while position < len(text) and text[position] not in " \t\r\n;":
                 if text[position] == "[":
                     position += 1
                     close("[", "]", line)

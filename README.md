@@ -120,19 +120,34 @@ The routed block is also compared at device level by the project's own flow, bec
 | Comparison  | netgen, `flow/netgen_block.tcl`, the layout netlist against `final.v` and `schematics/*.spice` with `netgen/chelvo_setup.tcl` | `chelvo_block.out`, `chelvo_block.json`, `netgen.log` |
 | Audit       | `python3 -m chelvo.lvs audit` on all of the above and the GDS hierarchy          | `build/reports/lvs_audit.txt`       |
 
-The setup describes `nfet_01v8` and `pfet_01v8_hvt` (source and drain permutable, fingers merged in parallel, w and l within 1e-4) and ignores and flattens no cell. Parallel merging of any other class is switched off, and the netgen script names every library cell that the library does not declare empty in `-noflatten`, so one decap too many or too few is a count mismatch. The extraction stops on every Magic warning except the missing terminal of a device whose source and drain are one net, as in `decap_4`.
+The setup describes `nfet_01v8` and `pfet_01v8_hvt` (source and drain permutable, fingers of equal length merged in parallel, w and l within 1e-4) and ignores, flattens and equates nothing. Parallel merging of any other class is switched off, and the netgen script names every library cell that the library does not declare empty in `-noflatten`, so one decap too many or too few is a count mismatch. The extraction stops on every Magic warning except the missing terminal of a device whose source and drain are one net, as in `decap_4`.
+
+The setup is written as literal lines, one command each, because the audit reads it as data. A Tcl setup can reach netgen through `eval`, `lmap` or any command that a reader of the text does not follow, and a line that acts on both sides alike (an ignore of a device class, a `permute` of a cell's inputs) hides a miswire while the two sides still agree. The audit therefore accepts only the commands below, for the classes `-circuit1` and `-circuit2` of the two devices, and refuses every other command, every command or variable substitution and `{*}`.
+
+| Command                                   | Accepted form                                                   |
+|-------------------------------------------|-----------------------------------------------------------------|
+| `property parallel none`                  | as written                                                      |
+| `permute {-circuitN DEVICE} 1 3`          | pins 1 and 3 (drain and source) only                            |
+| `property {-circuitN DEVICE} parallel`    | `enable`, or `{l critical} {w add}` in either order             |
+| `property {-circuitN DEVICE} tolerance`   | `{w X}` and `{l Y}`, each at most once, X and Y from 0 to 1e-4  |
+| `property {-circuitN DEVICE} delete`      | any of `ad`, `as`, `pd` and `ps`, each at most once             |
+
+A comment continued onto the next line by a backslash, which Tcl joins to the comment, makes the setup unreadable to the audit. `readnet` is not accepted either, because the audit reads the netlists named on its own command line. A setup line that netgen skips with an error is a finding, and `make lvs-block` stops after the audit in any case. netgen's log must name the audited setup as the one file it read, and every permute that netgen logs, from the setup or from `flow/netgen_block.tcl`, must be one of the list.
 
 The audit fails, whatever netgen's verdict, on any of the rules below.
 
 | Rule | Fails on                                                                                              |
 |------|-------------------------------------------------------------------------------------------------------|
-| 1    | a library cell missing or empty on one side only, or with other port names, or empty on both sides without being declared empty in the library |
-| 2    | a name repeated on a `.subckt` line                                                                   |
+| 1    | a library cell missing or empty on one side only, or with other port names, or empty on both sides without being declared empty in the library; an instance in the Verilog without a pin of its schematic, or with a supply pin named and left open |
+| 2    | a name repeated on a `.subckt` line or in the Verilog module's port list; two nets of one netlist that differ only in case, which netgen joins |
 | 3    | an `M` card, or a model without the `sky130_fd_pr__` prefix                                          |
-| 4    | an `ignore` or `flatten` of a library cell in the setup, a flatten or black box of one in either netgen log, but for the flatten of a declared-empty cell described below |
-| 5    | device models counted per cell that differ between the two netlists                                   |
+| 4    | a setup command off the list above, a setup line that netgen skipped, another setup file in netgen's log, a permute off the list in netgen's log, a flatten or black box of a library cell in either netgen log, but for the flatten of a declared-empty cell described below |
+| 5    | merged devices per cell that differ: the widths of the merged devices of each model and length, in whole picometres |
 | 6    | instance counts per master that differ between layout and source                                      |
 | 7    | any mismatch in netgen's JSON report or final result                                                  |
+| 8    | a comparison by netgen other than the netlists hold, as described below                               |
+
+Rule 5 compares devices as netgen merges them, so a pull-up drawn as two fingers, written as parallel cards or with `m=2` equals one device of the summed width, while one finger 5 nm narrow or of another length does not. The widths are compared device by device, so a width moved from one series device to another fails even where netgen's property check was switched off. Rule 8 binds netgen's JSON report to the audit's own counts, so a setup line that acts on both sides alike cannot leave part of the design out of the comparison. The top's device count on each side must equal, master by master, the source's instances of cells that hold devices. Every such cell must appear as a compared pair, and netgen's count of each model in the pair must equal the audit's count of merged devices in each netlist, where fingers merge when their model, length, gate, bulk and pair of drain and source agree. Every device-less cell that the Verilog places must be dropped by exactly one flatten line of the comparison output. netgen drops the pins of such a cell with it, so each supply pin must be on a net that the cells with devices give their pins of the same use (VGND and VNB ground, VPB and VPWR power). A finding names its cause once, so a line that netgen repeats is one finding with its count.
 
 Magic writes no instance of a cell without devices (`tap_1`, `fill_1`), so their layout counts are taken from the GDS hierarchy and the rest from the layout netlist. Each is extracted alone and must be an empty subcircuit with exactly its schematic's ports. netgen flattens these cells away on the source side of every clean run. The audit accepts that line only for a cell that the library declares empty, on the source side of the top, for exactly the Verilog's instances, after a schematic replaced the cell's Verilog placeholder, and while the layout netlist lacks the cell. After the audit, `make lvs-block` counts one master (`GREP_MASTER`, `decap_4` by default) in `final.v` and in the layout netlist with `grep` and requires the audit's two counts. The committed report is `doc/reports/lvs_audit.txt`, and `doc/lvs_study.rst` states what it read and found on the clean block.
 
@@ -171,3 +186,4 @@ Each fault of the project is planted by `signoff`'s check `faults` in a copy of 
 | `m_devices`    | the schematic of `inv_1` written with M cards and short model names   | the audit (rule 3)                 |
 | `ignored_tap`  | `ignore class chelvo_sc__tap_1` added to the netgen setup             | the audit (rule 4)                 |
 | `wrong_variant` | the patch of `pfet_svt`, judged by `make lvs-block`                  | the audit (rule 5)                 |
+| `hidden_miswire` | `eval ignore class chelvo_sc__inv_1` in the setup, and the input of one `inv_1` moved to another net in the routed Verilog, so that netgen reports a match | the audit (rule 8, with rule 4) |
