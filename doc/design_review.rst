@@ -1233,3 +1233,107 @@ table below.
        (netgen matches; the audit fails on rule 4) in
        ``tests/test_lvs.py``.
      - none
+
+The findings below were made while the checks of DR-25 and DR-28 were
+built, by netgen 1.5.321 runs on the audit's small cases and on the routed
+block, and by a probe run here by a helper that had not written the audit:
+39 faults and 12 correct variations planted one at a time into copies of
+the project at commit 5800a2f with its built files, each judged by ``make
+lvs-block``. The probe's first pass missed six faults and refused one
+correct variation. The rows AU-1 to AU-4 are those seven, and every one of
+them was run again on commit 239b67d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending
+   * - AU-1
+     - In ``final.v`` a new net ``CI`` took the C input of one ``maj3_1``
+       from ``ci``. netgen reads the Verilog without case once it has read
+       a SPICE file, so it joined the two nets, matched, and the audit
+       passed.
+     - high
+     - Rule 2 fails two nets of one netlist, Verilog or SPICE subcircuit,
+       that differ only in case.
+     - ``test_source_nets_that_differ_only_in_case_fail`` and
+       ``test_subcircuit_nets_that_differ_only_in_case_fail`` in
+       ``tests/test_lvs.py``.
+     - none
+   * - AU-2
+     - A tap's VPWR pin on VGND, or a fill's VPB pin on a signal net, in
+       ``final.v``. netgen flattens the device-less cell away with its pins,
+       matched, and the audit passed.
+     - medium
+     - Rule 8 requires each supply pin of a device-less cell on a net that
+       the cells with devices give their pins of the same use, and no pin
+       of such a cell on a signal.
+     - ``test_device_less_cell_pin_on_another_net_fails`` in
+       ``tests/test_lvs.py``.
+     - none
+   * - AU-3
+     - Commands in ``flow/netgen_block.tcl``, which the audit does not read:
+       a ``permute`` of ``a21oi_1``'s A1 and B1 with the two swapped on
+       one instance, a ``property delete w`` of ``nfet_01v8``, or the setup
+       path pointed at a copy that adds that line. With the width of two
+       series nfets of ``a21oi_1`` moved from one to the other (0.75 and
+       0.55 um against 0.65 and 0.65 um), netgen matched and the audit
+       passed.
+     - high
+     - netgen's log must name the audited setup as the one file it read,
+       and every ``Model ... pin ... == ...`` line that a permute leaves in
+       the log must be one of the list. Rule 5 compares the merged devices
+       width by width, not only their total, so a width moved between
+       devices fails whatever netgen's property check was told. The netgen
+       script is still Tcl that the audit does not read. A command in it
+       that leaves no line in the log and changes no count that rules 5
+       and 8 compare would go unseen, and none such is known.
+     - ``test_setup_that_netgen_read_must_be_the_audited_one``,
+       ``test_permute_that_netgen_logged_is_judged`` and
+       ``test_width_moved_between_two_devices_fails`` in
+       ``tests/test_lvs.py``.
+     - none
+   * - AU-4
+     - ``inv_1``'s schematic written with ``W=`` and ``L=`` was refused by
+       rule 5 as parameters it does not read, while netgen matched.
+     - low
+     - Parameter names are read without case, as SPICE reads them.
+     - ``test_netgen_and_audit_read_parameters_in_upper_case`` in
+       ``tests/test_lvs.py``.
+     - none
+   * - AU-5
+     - The setup written as literal lines names both device classes on
+       both sides, so where one side lacks a class (``wrong_variant``:
+       no ``pfet_01v8_hvt`` in the layout) netgen skips those lines with an
+       error. ``make lvs-block`` stopped on that error before the audit,
+       so the fault's own words, "device models differ", were never
+       printed.
+     - medium
+     - The audit names each skipped setup line (rule 4), and
+       ``make lvs-block`` stops on a skipped line after the audit, not
+       before it.
+     - ``test_setup_error_in_log_fails`` in ``tests/test_lvs.py``,
+       ``test_make_stops_after_the_audit_when_netgen_skips_part_of_the_setup``
+       and ``test_wrong_device_variant_is_a_mismatch_and_skips_its_setup_lines``
+       in ``tests/test_lvs_flow.py``; the fault ``wrong_variant``.
+     - none
+   * - AU-6
+     - The setup reader must split the file as Tcl does. A comment that
+       ends in a backslash carries on to the next line, so an ``ignore
+       class`` below it is hidden from netgen but not from a reader, and
+       ``{*}`` expands a literal list into several words.
+     - low
+     - The reader refuses a comment continued by a backslash, and marks
+       ``{*}`` and every word outside braces that holds ``$``, ``[`` or a
+       backslash as a substitution. CR line ends are read as Tcl reads
+       them. ``readnet`` is refused, because the audit reads the netlists
+       named on its command line.
+     - ``test_setup_that_tcl_reads_otherwise_is_garbled``,
+       ``test_setup_command_off_the_list_fails`` and
+       ``test_setup_with_crlf_line_ends_passes`` in ``tests/test_lvs.py``.
+     - none

@@ -242,6 +242,18 @@ def test_tap_pin_missing_from_the_source_is_named(case, edit, how):
     assert found[0].detail == f"missing pin: 1 instance in the source with {kind} pin VPWR: TAP_1 (line 18)"
 
 
+def test_pins_missing_from_seven_instances_name_the_first_five():
+    instances = [lvs.netlists.Instance(TAP, f"TAP_{index}", ("VGND",), 10 + index, (("VGND", "VGND"),))
+                 for index in range(7)]
+    inputs = lvs.Inputs(layout={}, alone={}, source=lvs.Module(TOP, [], instances), schematics={},
+                        placements=None, setup=[], netgen=[], log=None, comparison=None, files={})
+    schematic = lvs.Subcircuit(TAP, ["VGND", "VPWR"], [], "tap.spice", 1)
+    found = lvs.rules.missing_pins(inputs, TAP, schematic)
+    assert [finding.detail for finding in found] == [
+        "missing pin: 7 instances in the source with no pin VPWR: TAP_0 (line 10), TAP_1 (line 11), "
+        "TAP_2 (line 12), TAP_3 (line 13), TAP_4 (line 14) and 2 more"]
+
+
 def test_pins_missing_from_many_instances_are_one_finding(case):
     case.edit(case.source, "chelvo_sc__tap_1 TAP_0 (.VGND(VGND),\n    .VPWR(VPWR));",
               "chelvo_sc__tap_1 TAP_0 (.VGND(VGND));")
@@ -493,6 +505,7 @@ REFUSED = [
     (f"ignore class {{-circuit1 {HVT}}}", TOP, "'ignore class' in the setup"),
     (f"flatten class {INV}", INV, "'flatten class' in the setup"),
     (f"equate classes {{-circuit1 {INV}}} {{-circuit2 {INV}}}", INV, "'equate classes' in the setup"),
+    (f"equate classes {{-circuit1 {INV}}} {{-circuit2 {TAP}}}", INV, "'equate classes' in the setup"),
     (f"eval ignore class {INV}", INV, "'eval' in the setup"),
     (f'lmap x {{1}} {{ignore class "-circuit2 {INV}"}}', INV, "'lmap' in the setup"),
     ('foreach cell $cells2 {\n    ignore class "-circuit2 $cell"\n}', TOP,
@@ -897,6 +910,16 @@ def test_merging_needs_the_same_gate_bulk_and_pair(nets, count):
     assert merged.counts == {HVT: count} and merged.widths == {(HVT, 150000): 1200000}
 
 
+def test_merging_needs_the_same_length():
+    cell = lvs.Subcircuit(INV, [], [lvs.netlists.Element("X", "X1", ("Y", "A", "VPWR", "VPB"), HVT, 1,
+                                                          (("w", "0.6"), ("l", "0.15"))),
+                                    lvs.netlists.Element("X", "X2", ("Y", "A", "VPWR", "VPB"), HVT, 2,
+                                                          (("w", "0.6"), ("l", "0.18")))], "cell.spice", 1)
+    merged = lvs.rules.merge(cell, set())
+    assert merged.counts == {HVT: 2}
+    assert merged.widths == {(HVT, 150000): 600000, (HVT, 180000): 600000}
+
+
 # ======================================================================
 # Rule 6: instances per master
 # ======================================================================
@@ -1133,6 +1156,19 @@ def test_device_less_cell_pin_on_another_net_fails(case, old, new, words):
     cell = FILL if "VPB" in words else TAP
     assert rules(found) == [(8, cell)] and found[0].detail.startswith(words)
     assert "and netgen drops the cell with its pins" in found[0].detail
+
+
+def test_device_less_pins_of_seven_instances_name_the_first_five():
+    inverter = lvs.netlists.Instance(INV, "first", ("VGND", "VPWR"), 5, (("VGND", "VGND"), ("VPWR", "VPWR")))
+    taps = [lvs.netlists.Instance(TAP, f"TAP_{index}", ("VGND", "VPWR"), 10 + index,
+                                  (("VGND", "VGND"), ("VPWR", "VGND"))) for index in range(7)]
+    inputs = lvs.Inputs(layout={}, alone={}, source=lvs.Module(TOP, [], [inverter] + taps), schematics={},
+                        placements=None, setup=[], netgen=[], log=None, comparison=None, files={})
+    found = lvs.rules.check_dropped_pins(inputs, {INV: 1})
+    assert [finding.detail for finding in found] == [
+        "pin VPWR on VGND in 7 instances of the source, where the cells with devices put their power pins on "
+        "VPWR, and netgen drops the cell with its pins: TAP_0 (line 10), TAP_1 (line 11), TAP_2 (line 12), "
+        "TAP_3 (line 13), TAP_4 (line 14) and 2 more"]
 
 
 def test_device_less_cell_with_two_flatten_lines_fails(case):
