@@ -1171,6 +1171,18 @@ def test_device_less_pins_of_seven_instances_name_the_first_five():
         "TAP_3 (line 13), TAP_4 (line 14) and 2 more"]
 
 
+def test_device_less_cell_with_a_signal_pin_connected_fails():
+    # n1 is also the inverter's input, so only the use of the pin tells
+    inverter = lvs.netlists.Instance(INV, "first", ("A", "VGND"), 5, (("A", "n1"), ("VGND", "VGND")))
+    empty = lvs.netlists.Instance("chelvo_sc__probe_tie", "TIE_0", ("VGND", "HI"), 9, (("VGND", "VGND"), ("HI", "n1")))
+    inputs = lvs.Inputs(layout={}, alone={}, source=lvs.Module(TOP, [], [inverter, empty]), schematics={},
+                        placements=None, setup=[], netgen=[], log=None, comparison=None, files={})
+    found = lvs.rules.check_dropped_pins(inputs, {INV: 1})
+    assert [finding.detail for finding in found] == [
+        "pin HI on n1 in 1 instance of the source, where a cell without devices has no signal to compare, and "
+        "netgen drops the cell with its pins: TIE_0 (line 9)"]
+
+
 def test_device_less_cell_with_two_flatten_lines_fails(case):
     case.edit(case.comparison, TAP_FLATTEN + "\n", TAP_FLATTEN + "\n" + TAP_FLATTEN + "\n")
     found = case.findings()
