@@ -8,11 +8,11 @@ LVS study of the routed test block
 The routed block ``chelvo_block`` is compared at device level with the
 project's own netgen setup, and ``python3 -m chelvo.lvs audit`` then judges
 the comparison. The flow and the audit's rules are described in section 6
-of the README. The figures below come from the run ``make`` on commit
-RUNCOMMIT (2026-12-21), which routed the block, ran ``make lvs-block`` and
-then ``signoff run signoff/chelvo.toml``. The audit's own report of that
-run is ``doc/reports/lvs_audit.txt``, and ``rebuilt`` requires every later
-build to give the same report.
+of the README. The figures below come from ``make lvs-block`` on commit
+239b67d (2026-12-21), run on the block that ``make`` had routed from the
+same sources. The audit's own report of that run is
+``doc/reports/lvs_audit.txt``, and ``rebuilt`` requires every later build
+to give the same report.
 
 2. What the audit read
 ======================
