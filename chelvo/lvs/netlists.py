@@ -132,17 +132,20 @@ class Module:
     nets: dict = dataclasses.field(default_factory=dict)   # net name: first line
 
 
-VERILOG = re.compile(r"""
+NUMBER = r"\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+"
+MARK   = r"[()\[\]{},;:.=#]"
+
+VERILOG = re.compile(rf"""
     (?P<space>\s+|//[^\n]*|/\*.*?\*/)
   | (?P<word>\\\S+|[A-Za-z_][A-Za-z0-9_$]*)
-  | (?P<number>\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+)
-  | (?P<mark>[()\[\]{},;:.=#])
+  | (?P<number>{NUMBER})
+  | (?P<mark>{MARK})
 """, re.VERBOSE | re.DOTALL)
 
 DECLARATIONS = ("input", "output", "inout", "wire", "tri", "supply0", "supply1")
 
 # Numbers and marks among the tokens of a connection
-NOT_A_NAME = re.compile(r"\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+|[()\[\]{},;:.=#]")
+NOT_A_NAME = re.compile(f"{NUMBER}|{MARK}")
 
 
 def verilog_tokens(text):

@@ -123,25 +123,39 @@ def check_sides(inputs):
     return found + check_contents(inputs.log)
 
 
+# Supply pins by name, for a cell that the library does not list
+SUPPLY_USES = {"VGND": "ground", "VNB": "ground", "VPB": "power", "VPWR": "power"}
+
+
+def pin_use(master, pin):
+    cell = library.CELLS.get(master)
+    uses = {entry.name: entry.use for entry in cell.pins} if cell else SUPPLY_USES
+    return uses.get(pin, "signal")
+
+
+def named_instances(instances):
+    """How many instances, and the first five of them by name and line."""
+    names = ", ".join(f"{instance.name} (line {instance.line})" for instance in instances[:5])
+    more = f" and {len(instances) - 5} more" if len(instances) > 5 else ""
+    return f"{len(instances)} instance{'s' if len(instances) > 1 else ''}", f"{names}{more}"
+
+
 def missing_pins(inputs, name, schematic):
     """Instances without a pin of the schematic, or with a supply pin that is named and left open."""
-    supplies = {"VGND", "VNB", "VPB", "VPWR"}
     gaps = collections.defaultdict(list)
     for instance in inputs.source.instances:
         if instance.master != name:
             continue
         absent = [port for port in schematic.ports if port not in instance.pins]
-        open_supply = [pin for pin in instance.unconnected if pin in supplies]
+        open_supply = [pin for pin in instance.unconnected if pin_use(name, pin) != "signal"]
         for pin in absent:
             gaps[(pin, "no")].append(instance)
         for pin in open_supply:
             gaps[(pin, "an unconnected")].append(instance)
     found = []
     for (pin, how), instances in sorted(gaps.items()):
-        lines = ", ".join(f"{instance.name} (line {instance.line})" for instance in instances[:5])
-        more = f" and {len(instances) - 5} more" if len(instances) > 5 else ""
-        found.append(Finding(1, name, f"missing pin: {len(instances)} instance{'s' if len(instances) > 1 else ''} "
-                                      f"in the source with {how} pin {pin}: {lines}{more}"))
+        count, names = named_instances(instances)
+        found.append(Finding(1, name, f"missing pin: {count} in the source with {how} pin {pin}: {names}"))
     return found
 
 
@@ -582,16 +596,6 @@ def compared_pairs(inputs):
             if "name" in entry and entry["name"][0] == entry["name"][1]}
 
 
-# Supply pins by name, for a cell that the library does not list
-SUPPLY_USES = {"VGND": "ground", "VNB": "ground", "VPB": "power", "VPWR": "power"}
-
-
-def pin_use(master, pin):
-    cell = library.CELLS.get(master)
-    uses = {entry.name: entry.use for entry in cell.pins} if cell else SUPPLY_USES
-    return uses.get(pin, "signal")
-
-
 def check_dropped_pins(inputs, expected):
     """netgen flattens a device-less cell away with its pins, so the audit
     requires each of its supply pins on a net that the cells with devices
@@ -615,13 +619,11 @@ def check_dropped_pins(inputs, expected):
                 wrong[(instance.master, pin, net, use)].append(instance)
     found = []
     for (master, pin, net, use), instances in sorted(wrong.items()):
-        named = ", ".join(f"{instance.name} (line {instance.line})" for instance in instances[:5])
-        more = f" and {len(instances) - 5} more" if len(instances) > 5 else ""
+        count, names = named_instances(instances)
         where = (f"where the cells with devices put their {use} pins on {' '.join(sorted(supplies[use])) or 'no net'}"
                  if use != "signal" else "where a cell without devices has no signal to compare")
-        found.append(Finding(8, master, f"pin {pin} on {net} in {len(instances)} instance"
-                                        f"{'s' if len(instances) > 1 else ''} of the source, {where}, and netgen "
-                                        f"drops the cell with its pins: {named}{more}"))
+        found.append(Finding(8, master, f"pin {pin} on {net} in {count} of the source, {where}, and netgen "
+                                        f"drops the cell with its pins: {names}"))
     return found
 
 
