@@ -601,6 +601,13 @@ commit.
        CH-2.
      - ``tests/test_characterise.py`` (a window that has not settled)
      - none
+   * - CH-6
+     - Filed after this landing. README section 3 let ``ss_100C_1v60`` and
+       ``ff_n40C_1v95`` pass for bounds, but hvt pfets are slower cold.
+     - high
+     - Section 3 states that each library holds at its own corner only.
+     - none (a document)
+     - none
 
 7. Mapping basis and platform folder
 ====================================

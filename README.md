@@ -58,6 +58,8 @@ The Liberty files are made by `python3 -m chelvo.characterise` (`make lib`). It 
 | `lib/chelvo_sc__ss_100C_1v60.lib`      | ss      | 1.60 V | 100 C       |
 | `lib/chelvo_sc__ff_n40C_1v95.lib`      | ff      | 1.95 V | -40 C       |
 
+Each library describes the cells at its own corner only, and the three corners do not bound the conditions between them. The hvt pfets are slower cold than hot. At ss, 1.60 V and -40 C the cells are therefore slower than the `ss_100C_1v60` tables give, and at ff, 1.95 V and 100 C the edges driven by the pfets can be faster, and every cell leaks far more, than in the `ff_n40C_1v95` tables. A design that must work at such conditions needs libraries characterised at them.
+
 The tables are NLDM on the grid and with the definitions below.
 
 | Item             | Value                                                                  |
